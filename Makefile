@@ -1,0 +1,35 @@
+# edgeslice front door.
+#   make        set up the venv, build every cell, regenerate the views, run the verification loop,
+#               print the per-cell table (build/report.md) and draw build/png/<cell>.png
+#   make test   the test suite (tests/), including the damage tests
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+STAMP  := $(VENV)/.installed-$(shell cat requirements.txt pyproject.toml | cksum | cut -d' ' -f1)
+JOBS   ?= $(shell nproc 2>/dev/null || echo 2)
+
+.PHONY: all setup build views check verify test clean
+all: check
+
+setup: $(STAMP)
+$(STAMP): requirements.txt pyproject.toml
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set: export PDK_ROOT=<folder holding sky130A>"; exit 2; }
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@rm -f $(VENV)/.installed-*; touch $@
+
+build: setup
+	$(PY) -m edgeslice build
+
+views: setup
+	$(PY) -m edgeslice views
+
+# the whole verification loop on every cell; one cell: $(PY) -m edgeslice verify es12t_inv_x1
+check verify: setup views
+	$(PY) -m edgeslice verify -j $(JOBS)
+
+test: setup
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf build

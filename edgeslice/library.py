@@ -1,0 +1,97 @@
+"""Build the layout of every cell, the library GDS and the DRC contexts (build outputs, never committed).
+
+build/gds/<cell>.gds            one cell
+build/gds/edgeslice_12t.gds      all cells
+build/ctx/<cell>__ctx.gds        tap | cell | tap on one row (DRC in context)
+build/ctx/es12t_array.gds        abutment array: rows of every cell twice, alternate rows mirrored
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import gdstk
+
+from . import cells as _cells
+from .primitives import rect, snap
+from .template import H
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+LIBNAME = "edgeslice_12t"
+
+
+def _lib():
+    # same unit/precision as the kit (um, 1 nm)
+    return gdstk.Library(LIBNAME, unit=1e-6, precision=1e-9)
+
+
+def cell_width(c: gdstk.Cell) -> float:
+    for p in c.get_polygons(layer=81, datatype=4):
+        (x0, _), (x1, _) = p.bounding_box()
+        return snap(x1 - x0)
+    raise ValueError(f"{c.name}: no areaid.sc outline")
+
+
+def place_rows(top: gdstk.Cell, rows: list[list[gdstk.Cell]]):
+    """Abut cells left to right; odd rows mirrored about x (MX) so they share a rail."""
+    xmax = 0.0
+    for r, cells in enumerate(rows):
+        flip = r % 2 == 1
+        y = (r + 1) * H if flip else r * H
+        x = 0.0
+        for c in cells:
+            top.add(gdstk.Reference(c, (x, y), x_reflection=flip))
+            x = snap(x + cell_width(c))
+        xmax = max(xmax, x)
+    rect(top, "prboundary", 0, 0, xmax, len(rows) * H)
+
+
+def build_all(names: list[str] | None = None, out: Path = BUILD) -> dict[str, Path]:
+    names = names or list(_cells.CELLS)
+    built = {n: _cells.build(n) for n in names}
+    tapc = built.get("es12t_tap") or _cells.build("es12t_tap")
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    (out / "ctx").mkdir(parents=True, exist_ok=True)
+    paths = {}
+    for n, c in built.items():
+        lib = _lib()
+        lib.add(c)
+        p = out / "gds" / f"{n}.gds"
+        lib.write_gds(p)
+        paths[n] = p
+    lib = _lib()
+    for c in built.values():
+        lib.add(c)
+    lib.write_gds(out / "gds" / f"{LIBNAME}.gds")
+    for n, c in built.items():
+        write_context(c, tapc, out / "ctx" / f"{n}__ctx.gds")
+    write_array(list(built.values()), tapc, out / "ctx" / "es12t_array.gds")
+    return paths
+
+
+def write_context(c: gdstk.Cell, tapc: gdstk.Cell, path: Path):
+    top = gdstk.Cell(f"{c.name}__ctx")
+    place_rows(top, [[tapc, c, tapc]])
+    lib = _lib()
+    lib.add(top, *({tapc, c}))
+    lib.write_gds(path)
+
+
+def write_array(cells: list[gdstk.Cell], tapc: gdstk.Cell, path: Path, nrows: int = 4):
+    """Each row: tap, every cell twice (abutting itself and the next), tap; the order rotates by
+    one per row so every cell also sits above and below different neighbours."""
+    logic = [c for c in cells if c is not tapc]
+    rows = []
+    for r in range(nrows):
+        k = r % max(1, len(logic))
+        order = logic[k:] + logic[:k]
+        row = [tapc]
+        for c in order:
+            row += [c, c]
+        row.append(tapc)
+        rows.append(row)
+    top = gdstk.Cell("es12t_array")
+    place_rows(top, rows)
+    lib = _lib()
+    lib.add(top, *(set(cells) | {tapc}))
+    lib.write_gds(path)

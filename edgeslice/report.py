@@ -1,0 +1,60 @@
+"""The per-cell table (build/report.md, also printed) and a PNG of each cell (build/png/)."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import library, loop, tools
+from .template import SW, H
+
+PKG = Path(__file__).resolve().parent
+
+
+def png(cell: str, build: Path = library.BUILD, width: int = 600) -> Path:
+    out = build / "png" / f"{cell}.png"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lyp = tools.pdk() / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    r = tools.run(["klayout", "-zz", "-r", str(PKG / "klayout" / "png.py"), "-rd", f"gds={build / 'gds' / (cell + '.gds')}",
+                   "-rd", f"cell={cell}", "-rd", f"lyp={lyp}", "-rd", f"out={out}", "-rd", f"width={width}"],
+                  what=f"PNG of {cell}")
+    if "PNG_OK" not in r.stdout or not out.exists():
+        raise tools.ToolError(f"PNG of {cell} failed: {(r.stdout + r.stderr)[-300:]}")
+    return out
+
+
+def _sim(s):
+    if not s:
+        return "not run"
+    return ("ok" if s["ok"] else "FAIL") + f" ({s['detail']})"
+
+
+def table(results: dict) -> str:
+    from . import cells as _cells, library as lib
+    rows = ["| cell | sites | area um^2 | Magic DRC | KLayout DRC | LVS | tt 25C 1.80V | ss 100C 1.60V | XOR to nearest kit cell | verdict |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
+    for name, r in results["cells"].items():
+        w = lib.cell_width(_cells.build(name))
+        sites = round(w / SW)
+        md = r["magic_drc"]["count"] if r.get("magic_drc") else "error"
+        kd = r["klayout_drc"]["count"] if r.get("klayout_drc") else "error"
+        lv = ("match" if r["lvs"]["match"] else "MISMATCH") if r.get("lvs") else "error"
+        x = r.get("xor")
+        xs = f"{x['area_frac']*100:.0f} % of area, {x['shapes']} shapes ({x['closest'].replace('sky130_fd_sc_hd__', 'hd ')})" if x else "error"
+        rows.append(f"| {name} | {sites} | {w*H:.3f} | {md} | {kd} | {lv} | {_sim(r['sim'].get('tt'))} | "
+                    f"{_sim(r['sim'].get('ss'))} | {xs} | {'PASS' if r['pass'] else 'FAIL'} |")
+    a = results["array"]
+    rows.append(f"| es12t_array (abutment, 4 rows, mirrored) | | | {a['magic_drc']['count']} | {a['klayout_drc']['count']} | | | | | "
+                f"{'PASS' if a['magic_drc']['count'] == 0 and a['klayout_drc']['count'] == 0 else 'FAIL'} |")
+    return "\n".join(rows) + "\n"
+
+
+def write(results: dict, build: Path = library.BUILD) -> Path:
+    t = table(results)
+    p = build / "report.md"
+    legend = (f"DRC counts are for each cell between two es12t_tap cells (Magic drc(full), kit deck sky130A_mr.drc "
+              f"with feol, beol, offgrid). Simulation is on the Magic-extracted R+C netlist; tpd = 50 % to 50 % "
+              f"into 10 fF, input edge 60 ps (A rising, A falling). XOR: over diff, tap, poly, licon1, li1, mcon, met1, "
+              f"closest of all sky130_fd_sc_hd cells in 8 orientations; pass needs >= {loop.XOR_MIN_FRAC*100:.0f} % "
+              f"and >= {loop.XOR_MIN_SHAPES} shapes.\n")
+    p.write_text("# edgeslice_12t per-cell report\n\n" + legend + "\n" + t +
+                 "\nPictures: " + ", ".join(f"png/{n}.png" for n in results["cells"]) + "\n")
+    return p

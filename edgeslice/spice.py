@@ -1,0 +1,66 @@
+"""ngspice: corner model files, benches on extracted netlists, and reading .meas results."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from . import tools
+from .tools import ToolError
+
+# name -> (model corner section, temperature C, VDD V): the kit's corner names
+CORNERS = {
+    "tt": ("tt", 25, 1.80),
+    "ss": ("ss", 100, 1.60),
+    "ff": ("ff", -40, 1.95),
+}
+DEVICES = ("nfet_01v8", "pfet_01v8")   # the only devices our cells use
+
+
+def model_file(corner: str, outdir: Path) -> Path:
+    """A reduced model file holding only the .include lines of corners/<corner>.spice for our
+    devices plus all.spice: the same model cards the full .lib loads, parsed in well under a
+    second instead of about 13 s."""
+    section = CORNERS[corner][0]
+    ng = tools.pdk() / "libs.tech" / "ngspice"
+    src = ng / "corners" / f"{section}.spice"
+    if not src.exists():
+        raise ToolError(f"model corner file {src} not found")
+    pat = re.compile(r'^\.include\s+"([^"]+)"', re.I)
+    lines = [f"* reduced sky130 models, corner {section}, from {src.name}", ".param mc_mm_switch=0 mc_pr_switch=0"]
+    for ln in src.read_text().splitlines():
+        m = pat.match(ln.strip())
+        if not m:
+            continue
+        inc = m.group(1)
+        base = Path(inc).name
+        if base == "all.spice" or any(base.startswith(f"sky130_fd_pr__{d}__") for d in DEVICES):
+            lines.append(f'.include "{(src.parent / inc).resolve()}"')
+    outdir.mkdir(parents=True, exist_ok=True)
+    p = outdir / f"models_{corner}.spice"
+    text = "\n".join(lines) + "\n"
+    if not p.exists() or p.read_text() != text:
+        p.write_text(text)
+    return p
+
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)$((?:\n\+.*$)*)", netlist.read_text(), re.M | re.I)
+    if not m:
+        raise ToolError(f"{netlist}: no .subckt {cell}")
+    return (m.group(1) + " " + m.group(2).replace("\n+", " ")).split()
+
+
+def run_deck(deck: Path, timeout: int = 300) -> dict[str, float]:
+    """Run ngspice in batch mode; return the .meas values.  A failed measurement is absent."""
+    r = tools.run(["ngspice", "-b", deck.name], cwd=deck.parent, timeout=timeout, what=f"ngspice {deck}")
+    out = r.stdout + r.stderr
+    deck.with_suffix(".log").write_text(out)
+    if re.search(r"(?i)(error|cannot).*\n", out) and "Transient solution failed" in out:
+        raise ToolError(f"ngspice {deck}: simulation failed")
+    vals = {}
+    for m in re.finditer(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", out, re.M):
+        vals[m.group(1).lower()] = float(m.group(2))
+    if "simulation interrupted" in out.lower() or ("tran" in deck.read_text() and "Total analysis time" not in out
+                                                   and "No. of Data Rows" not in out):
+        raise ToolError(f"ngspice {deck}: did not complete:\n{out[-600:]}")
+    return vals

@@ -1,0 +1,60 @@
+"""Finding the kit and the tools, and running them with errors a user can act on."""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+
+class ToolError(RuntimeError):
+    """A missing tool or kit, or a tool run that did not finish; the message says what to do."""
+
+
+def pdk() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ToolError("PDK_ROOT is not set: export PDK_ROOT=<folder holding sky130A> (e.g. the open_pdks install)")
+    p = Path(root) / os.environ.get("PDK", "sky130A")
+    if not (p / "libs.tech").is_dir():
+        raise ToolError(f"PDK_ROOT={root}: no {p.name}/libs.tech there; install sky130A or fix PDK_ROOT")
+    return p
+
+
+def need(tool: str) -> str:
+    path = shutil.which(tool)
+    if not path:
+        raise ToolError(f"'{tool}' is not on PATH: install it (see README, 'Tools') or add it to PATH")
+    return path
+
+
+def magicrc() -> Path:
+    return pdk() / "libs.tech" / "magic" / "sky130A.magicrc"
+
+
+def run(cmd: list[str], *, cwd: Path | None = None, env: dict | None = None, timeout: int = 600,
+        what: str = "") -> subprocess.CompletedProcess:
+    need(cmd[0])
+    e = dict(os.environ)
+    if env:
+        e.update({k: str(v) for k, v in env.items()})
+    try:
+        return subprocess.run(cmd, cwd=cwd, env=e, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise ToolError(f"{what or cmd[0]}: did not finish within {timeout} s")
+
+
+def magic(script: Path, env: dict, cwd: Path, what: str, timeout: int = 600) -> str:
+    r = run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
+            cwd=cwd, env=env, timeout=timeout, what=what)
+    return r.stdout + r.stderr
+
+
+VERIFY_TOOLS = ("magic", "netgen", "klayout", "ngspice")
+
+
+def preflight(tools_needed=VERIFY_TOOLS):
+    """Fail at once, with one line, if the kit or a tool is missing, before any work starts."""
+    pdk()
+    for t in tools_needed:
+        need(t)

@@ -1,0 +1,270 @@
+"""The verification loop: Magic DRC (full), the kit's KLayout deck, Magic extraction, netgen LVS,
+ngspice on the extracted R+C netlist, and the KLayout XOR against every sky130_fd_sc_hd cell.
+
+Every tool's verdict is read from its output, never from its exit code (Magic and netgen exit 0
+on failure), and a run that does not reach its end marker is an error, not a pass.
+"""
+from __future__ import annotations
+
+import collections
+import json
+import os
+import re
+import xml.etree.ElementTree as ET
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import tools
+from .tools import ToolError
+
+PKG = Path(__file__).resolve().parent
+TCL = PKG / "tcl"
+
+
+# ------------------------------------------------------------------ DRC
+@dataclass
+class DrcResult:
+    count: int
+    rules: dict = field(default_factory=dict)     # rule text -> count
+    log: str = ""
+
+
+def magic_drc(gds: Path, top: str, workdir: Path) -> DrcResult:
+    workdir.mkdir(parents=True, exist_ok=True)
+    out = tools.magic(TCL / "magic_drc.tcl", {"GDS": gds.resolve(), "TOP": top}, workdir, f"Magic DRC of {top}")
+    (workdir / f"{top}.magic_drc.log").write_text(out)
+    if "DRC_DONE" not in out:
+        m = re.search(r"DRC_FAIL: (.*)", out)
+        raise ToolError(f"Magic DRC of {top} ({gds}) did not finish: {m.group(1) if m else out[-400:]}")
+    rules = collections.Counter()
+    for m in re.finditer(r"^DRCRULE: (\d+) x (.*)$", out, re.M):
+        rules[m.group(2).strip()] += int(m.group(1))
+    n = int(re.search(r"^DRC_BOXES: (\d+)", out, re.M).group(1))
+    return DrcResult(n, dict(rules), out)
+
+
+def parse_lyrdb(path: Path) -> dict:
+    try:
+        root = ET.parse(path).getroot()
+    except (ET.ParseError, FileNotFoundError) as e:
+        raise ToolError(f"KLayout report {path}: cannot read ({e})")
+    cnt = collections.Counter()
+    for it in root.iter("item"):
+        cat = (it.findtext("category") or "?").strip("'")
+        cnt[cat] += int(it.findtext("multiplicity") or 1)
+    return dict(cnt)
+
+
+def klayout_drc(gds: Path, top: str, workdir: Path, threads: int = 2) -> DrcResult:
+    """sky130A_mr.drc with FEOL, BEOL and off-grid groups on (each is off unless set)."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = tools.pdk() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+    report = (workdir / f"{top}.lyrdb").resolve()
+    if report.exists():
+        report.unlink()
+    r = tools.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds.resolve()}", "-rd", f"top_cell={top}",
+                   "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
+                   "-rd", f"thr={threads}"], cwd=workdir, what=f"KLayout DRC of {top}")
+    (workdir / f"{top}.klayout_drc.log").write_text(r.stdout + r.stderr)
+    if not report.exists():
+        raise ToolError(f"KLayout DRC of {top} ({gds}) wrote no report: {(r.stdout + r.stderr)[-400:]}")
+    rules = parse_lyrdb(report)
+    return DrcResult(sum(rules.values()), rules, "")
+
+
+# ------------------------------------------------------------------ extraction
+def extract(gds: Path, top: str, outdir: Path) -> dict[str, Path]:
+    outdir.mkdir(parents=True, exist_ok=True)
+    out = tools.magic(TCL / "magic_extract.tcl", {"GDS": gds.resolve(), "TOP": top, "OUT": outdir.resolve()},
+                      outdir, f"Magic extraction of {top}")
+    (outdir / f"{top}.extract.log").write_text(out)
+    if "EXTRACT_OK" not in out:
+        m = re.search(r"EXTRACT_FAIL: (.*)", out)
+        raise ToolError(f"Magic extraction of {top} ({gds}) failed: {m.group(1) if m else out[-400:]}")
+    paths = {k: outdir / f"{top}.{k}.spice" for k in ("lvs", "rcx")}
+    for k, p in paths.items():
+        if not p.exists():
+            raise ToolError(f"Magic extraction of {top}: {p} was not written")
+    return paths
+
+
+# ------------------------------------------------------------------ LVS
+@dataclass
+class LvsResult:
+    match: bool
+    why: list
+    report: Path
+
+
+def lvs(layout_netlist: Path, schematic: Path, cell: str, workdir: Path) -> LvsResult:
+    workdir.mkdir(parents=True, exist_ok=True)
+    if not schematic.exists():
+        raise ToolError(f"LVS of {cell}: schematic {schematic} not found")
+    setup = tools.pdk() / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+    report = (workdir / f"{cell}.lvs.out").resolve()
+    jf = report.with_suffix(".json")
+    for p in (report, jf):
+        if p.exists():
+            p.unlink()
+    r = tools.run(["netgen", "-batch", "lvs", f"{layout_netlist.resolve()} {cell}", f"{schematic.resolve()} {cell}",
+                   str(setup), str(report), "-json"], cwd=workdir, what=f"netgen LVS of {cell}")
+    (workdir / f"{cell}.netgen.log").write_text(r.stdout + r.stderr)
+    if not report.exists():
+        raise ToolError(f"netgen LVS of {cell} wrote no report: {(r.stdout + r.stderr)[-400:]}")
+    return LvsResult(*lvs_verdict(report), report)
+
+
+def lvs_verdict(report: Path) -> tuple[bool, list]:
+    """Match only if every sign agrees: netgen can print 'match uniquely' with property or pin
+    errors, and its JSON can show equal counts for a cut contact (only the pins differ)."""
+    txt = report.read_text()
+    why = []
+    finals = re.findall(r"^Final result:\s*(.*)$", txt, re.M)
+    if not finals or finals[-1].strip() != "Circuits match uniquely.":
+        why.append("final: " + (finals[-1] if finals else "none"))
+    for bad in ("Property errors were found", "failed pin matching", "Netlists do not match"):
+        if bad in txt:
+            why.append(bad)
+    jf = report.with_suffix(".json")
+    if jf.exists():
+        top = json.loads(jf.read_text())[-1]
+        d, n = top.get("devices", [0, 1]), top.get("nets", [0, 1])
+        if d[0] != d[1]:
+            why.append(f"device counts differ {d}")
+        if n[0] != n[1]:
+            why.append(f"net counts differ {n}")
+        if top.get("badnets"):
+            why.append("badnets")
+        if top.get("badelements"):
+            why.append("badelements")
+        if top.get("properties"):
+            why.append(f"property mismatches: {top['properties']}")
+        pins = top.get("pins", [[], []])
+        if sorted(pins[0]) != sorted(pins[1]) or any("no matching pin" in p for l in pins for p in l):
+            why.append(f"pins: {pins}")
+    else:
+        why.append("no JSON report")
+    return (not why), why
+
+
+# ------------------------------------------------------------------ XOR against the kit
+@dataclass
+class XorResult:
+    closest: str
+    shapes: int
+    area_frac: float      # XOR area / our drawn area, over the compared layers, best kit orientation
+
+
+def xor_kit(gds: Path, cell: str, workdir: Path) -> XorResult:
+    kit = tools.pdk() / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
+    if not kit.exists():
+        raise ToolError(f"kit GDS {kit} not found (needed for the XOR check)")
+    workdir.mkdir(parents=True, exist_ok=True)
+    r = tools.run(["klayout", "-b", "-r", str(PKG / "klayout" / "xor_kit.py"), "-rd", f"a={gds.resolve()}",
+                   "-rd", f"acell={cell}", "-rd", f"b={kit}"], cwd=workdir, what=f"KLayout XOR of {cell}")
+    out = r.stdout + r.stderr
+    (workdir / f"{cell}.xor.log").write_text(out)
+    m = re.search(r"^XOR_CLOSEST: (\S+) shapes=(\d+) area_frac=([0-9.eE+-]+)", out, re.M)
+    if not m:
+        raise ToolError(f"KLayout XOR of {cell} gave no result: {out[-400:]}")
+    return XorResult(m.group(1), int(m.group(2)), float(m.group(3)))
+
+
+# ------------------------------------------------------------------ function on the extracted R+C netlist
+@dataclass
+class SimResult:
+    ok: bool
+    corner: str
+    detail: str
+    figures: dict = field(default_factory=dict)
+
+
+def _gray(n: int) -> list[int]:
+    return [i ^ (i >> 1) for i in range(1 << n)]
+
+
+def simulate_function(rcx: Path, cell: str, func: dict, corner: str, workdir: Path,
+                      load_ff: float = 10.0) -> SimResult:
+    """Drive every input state (Gray-code order, then back to the start) into the extracted R+C
+    netlist with VPB/VNB tied to the rails, sample every output at the end of each period and
+    compare it with the cell's Boolean function; also measure the first output's delays."""
+    from . import spice
+    section, temp, vdd = spice.CORNERS[corner]
+    workdir.mkdir(parents=True, exist_ok=True)
+    models = spice.model_file(corner, workdir.parent / "models")
+    ports = spice.subckt_ports(rcx, cell)
+    ins, outs = func["inputs"], func["outputs"]
+    period, edge = 4e-9, 60e-12
+    seq = _gray(len(ins))
+    seq = seq + [seq[0]]
+    lines = [f"* {cell} function at {corner}", f'.include "{models.resolve()}"', f'.include "{rcx.resolve()}"',
+             f".temp {temp}", ".option method=gear",
+             f"Vpwr VPWR 0 {vdd}", "Vgnd VGND 0 0"]
+    for k, name in enumerate(ins):
+        pts = []
+        for i, v in enumerate(seq):
+            bit = (v >> k) & 1
+            t = i * period
+            prev = (seq[i - 1] >> k) & 1 if i else bit
+            if i:
+                pts += [f"{round(t * 1e15)}e-15 {prev * vdd}", f"{round((t + edge) * 1e15)}e-15 {bit * vdd}"]
+            else:
+                pts += [f"0 {bit * vdd}"]
+        lines.append(f"V{name} {name} 0 PWL({' '.join(pts)})")
+    conn = {"VPB": "VPWR", "VNB": "VGND"}
+    lines.append("Xdut " + " ".join(conn.get(p, p) for p in ports) + f" {cell}")
+    for o in outs:
+        lines.append(f"C{o} {o} 0 {load_ff}f")
+    tstop = len(seq) * period
+    lines.append(f".tran 1p {tstop:.3e}")
+    samples = []
+    for i, v in enumerate(seq):
+        t = (i + 1) * period - 0.1e-9
+        bits = {n: (v >> k) & 1 for k, n in enumerate(ins)}
+        for o, f in outs.items():
+            samples.append((f"s{i}_{o}".lower(), o, f(**bits), t))
+            lines.append(f".meas tran s{i}_{o} FIND v({o}) AT={t:.4e}")
+    o0, i0 = next(iter(outs)), ins[0]
+    half = vdd / 2
+    lines += [f".meas tran tpd_a TRIG v({i0}) VAL={half} CROSS=1 TARG v({o0}) VAL={half} CROSS=1",
+              f".meas tran tpd_b TRIG v({i0}) VAL={half} CROSS=2 TARG v({o0}) VAL={half} CROSS=2",
+              ".end"]
+    deck = workdir / f"{cell}_{corner}_func.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    vals = spice.run_deck(deck)
+    bad = []
+    for key, o, want, t in samples:
+        if key not in vals:
+            bad.append(f"{o}@{t*1e9:.1f}ns not measured")
+            continue
+        v = vals[key]
+        if abs(v - want * vdd) > 0.1 * vdd:
+            bad.append(f"{o}@{t*1e9:.1f}ns={v:.3f}V want {want}")
+    figs = {k: vals[k] for k in ("tpd_a", "tpd_b") if k in vals}
+    if bad:
+        return SimResult(False, corner, "; ".join(bad[:4]), figs)
+    d = ", ".join(f"{v*1e12:.0f} ps" for v in figs.values())
+    return SimResult(True, corner, f"{len(samples)} samples ok; tpd {d}", figs)
+
+
+def simulate_supply_dc(netlist: Path, cell: str, corner: str, workdir: Path, limit_a: float = 1e-9) -> SimResult:
+    """Cells without logic: a DC operating point with the rails at VDD / 0; the supply current
+    must stay under `limit_a` (a tap or filler that shorts the rails fails)."""
+    from . import spice
+    section, temp, vdd = spice.CORNERS[corner]
+    workdir.mkdir(parents=True, exist_ok=True)
+    models = spice.model_file(corner, workdir.parent / "models")
+    ports = spice.subckt_ports(netlist, cell)
+    conn = {"VPB": "VPWR", "VNB": "VGND"}
+    lines = [f"* {cell} supply DC at {corner}", f'.include "{models.resolve()}"', f'.include "{netlist.resolve()}"',
+             f".temp {temp}", f"Vpwr VPWR 0 {vdd}", "Vgnd VGND 0 0",
+             "Xdut " + " ".join(conn.get(p, p) for p in ports) + f" {cell}",
+             ".op", ".control", "op", "let i_vdd = abs(i(vpwr))", "print i_vdd", ".endc", ".end"]
+    deck = workdir / f"{cell}_{corner}_dc.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    vals = spice.run_deck(deck)
+    if "i_vdd" not in vals:
+        return SimResult(False, corner, "supply current not measured")
+    i = vals["i_vdd"]
+    ok = i < limit_a
+    return SimResult(ok, corner, f"I(VPWR)={i:.2e} A {'<' if ok else '>='} {limit_a:.0e} A", {"i_vdd": i})

@@ -1,0 +1,33 @@
+"""Views written from their single sources; `make` regenerates them and a test proves the
+committed files equal the regenerated ones.
+
+lib/cdl/edgeslice_12t.cdl : the hand-written schematics/<cell>.cdl, concatenated in library order.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import cells as _cells
+from .library import ROOT, LIBNAME
+
+SCHEM = ROOT / "schematics"
+LIB = ROOT / "lib"
+
+
+def cdl_text(names=None) -> str:
+    names = names or list(_cells.CELLS)
+    parts = [f"* {LIBNAME}: hand-written schematics of every cell, concatenated from schematics/ by `make`.\n"
+             "* Devices are the kit's sky130_fd_pr__nfet_01v8 / pfet_01v8, W and L in um.\n"]
+    for n in names:
+        p = SCHEM / f"{n}.cdl"
+        if not p.exists():
+            raise FileNotFoundError(f"{p}: schematic of {n} is missing (every cell needs a hand-written CDL)")
+        parts.append("\n" + p.read_text())
+    return "".join(parts)
+
+
+def write_cdl(out: Path | None = None) -> Path:
+    out = out or LIB / "cdl" / f"{LIBNAME}.cdl"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(cdl_text())
+    return out

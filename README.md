@@ -1,0 +1,77 @@
+# edgeslice
+
+```sh
+make        # set up .venv, build every cell, run the whole verification loop, print the per-cell table
+make test   # the test suite (tests/), including the damage tests
+```
+
+Both need `PDK_ROOT` (the folder holding `sky130A`) and, on PATH, `magic`, `netgen`, `klayout` and `ngspice`
+(see *Tools*). Python 3.11 and network access to PyPI for the pinned packages of `requirements.txt`.
+
+edgeslice is a 12-track standard-cell library for SKY130 (sky130A) drawn entirely by its own code, and
+(in later releases) a pitch-matched, bit-sliced register datapath built from it. The design goal is
+tolerance of process spread and mismatch, not peak speed: standard-Vt devices above minimum width, no
+contention nodes, no ratioed keepers.
+
+## What `make` produces
+
+| where | what |
+|---|---|
+| `build/gds/<cell>.gds`, `build/gds/edgeslice_12t.gds` | layout of each cell, and of all cells |
+| `build/ctx/<cell>__ctx.gds`, `build/ctx/es12t_array.gds` | each cell between two tap cells; the abutment array (4 rows, alternate rows mirrored, every cell next to itself and its neighbours) |
+| `build/results/<cell>.json` | every check's figures |
+| `build/report.md` (also printed) | the per-cell table: sites, area, Magic DRC, KLayout DRC, LVS, function at tt and ss, XOR margin to the nearest kit cell |
+| `build/png/<cell>.png` | a picture of each cell (KLayout) |
+| `lib/cdl/edgeslice_12t.cdl` (committed) | the hand-written schematics of all cells, concatenated |
+
+One cell: `bin/edgeslice verify es12t_inv_x1`. List of cells: `bin/edgeslice cells`.
+Nothing under `build/` is committed (GDS, extracted netlists and reports are rebuilt from source).
+
+## How it is built
+
+Data flows one way: `rules/sky130.yaml` -> `edgeslice/primitives.py` -> `edgeslice/template.py` ->
+`edgeslice/cells.py` -> views (`edgeslice/views.py`) and checks (`edgeslice/verification.py`, `edgeslice/loop.py`).
+
+- **Rule table** `rules/sky130.yaml`: every value the layout code uses, with the kit rule it comes from
+  (`poly.2`, `licon.5c`, `LU.2` ...), the kit value, ours, where the kit value was read and why ours was
+  chosen. The loader refuses a value off the 0.005 um grid, below a kit minimum (above a kit maximum),
+  or without a rule and a reason, naming the file, the key, the value and the rule.
+  `rules/layers.yaml` holds the GDS layer numbers.
+- **Primitives** (gdstk): fingered `sky130_fd_pr__nfet_01v8` / `pfet_01v8` with shared diffusion, licon/mcon
+  arrays, poly contacts with npc, via stacks li1 -> met3, n- and p-taps, pins (drawing + pin + label),
+  the cell outline on areaid.sc (81/4) and prBoundary (235/4).
+- **Template**: SITE `es12t`, 0.46 x 4.08 um (12 met1 tracks of 0.34 um), met1 rails 0.48 um centred on
+  the cell edges, nwell above y = 1.84 um, full-width nsdm/psdm bands so any two cells abut and mirrored
+  rows share a rail. Signal pins are on li1, each with an mcon landing on an li1 track (x = 0.23 + 0.46 i)
+  and a met1 track (y = 0.17 + 0.34 j). Cells carry no taps; `es12t_tap` ties the wells, one every
+  27.6 um or less (`latchup.tap_pitch`, from LU.2/LU.3 15 um).
+- **Device sizes**: nfet 0.84 um and pfet 1.68 um per finger, L = 0.15 um (2x minimum width for Vt
+  mismatch; P/N 2.0). See `device.*` in the rule table.
+
+## The verification loop
+
+For every cell (in parallel), reading each tool's verdict from its output, never its exit code:
+Magic DRC `drc(full)` and the kit's KLayout deck `sky130A_mr.drc` (feol, beol, offgrid) on the cell
+between two tap cells, and once on the abutment array; Magic extraction (LVS netlist, and R+C via
+extresist for simulation); netgen LVS against `schematics/<cell>.cdl` (written by hand from the circuit,
+never from the layout); ngspice on the extracted R+C netlist at tt 25 C 1.80 V and ss 100 C 1.60 V
+comparing every input state with the cell's Boolean function (cells without logic: a supply DC test);
+a KLayout XOR of diff, tap, poly, licon1, li1, mcon and met1 against every sky130_fd_sc_hd cell in
+all 8 orientations, which must leave at least 25 % of our drawn area and 10 shapes different.
+The tap cell's LVS is that of a tap | inv_x1 | tap row: the taps alone must tie the inverter's VPB
+to VPWR and VNB to VGND.
+
+## Cells (release 0.1, in progress)
+
+| cell | sites | area um^2 | what |
+|---|---|---|---|
+| es12t_inv_x1 | 3 | 5.630 | inverter, 1 finger |
+| es12t_inv_x2 | 4 | 7.507 | inverter, 2 fingers |
+| es12t_inv_x4 | 6 | 11.261 | inverter, 4 fingers |
+| es12t_tap | 1 | 1.877 | well and substrate ties |
+
+## Tools
+
+magic 8.3, netgen 1.5, KLayout 0.30, ngspice 45 on PATH; sky130A under `$PDK_ROOT`. Python packages
+(pinned in `requirements.txt`): gdstk, numpy, PyYAML, pytest. KLayout scripts run in KLayout's own
+Python (`klayout -b` / `-zz`), so the klayout PyPI package is not needed.
