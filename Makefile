@@ -6,7 +6,6 @@ PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed-$(shell cat requirements.txt pyproject.toml | cksum | cut -d' ' -f1)
-JOBS   ?= $(shell nproc 2>/dev/null || echo 2)
 
 .PHONY: all setup build views check verify test clean
 all: check
@@ -26,7 +25,7 @@ views: setup
 
 # the whole verification loop on every cell; one cell: $(PY) -m edgeslice verify es12t_inv_x1
 check verify: setup views
-	$(PY) -m edgeslice verify -j $(JOBS)
+	$(PY) -m edgeslice verify
 
 test: setup
 	$(PY) -m pytest -q

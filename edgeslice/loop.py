@@ -113,12 +113,11 @@ def verify_array(build: Path = BUILD) -> dict:
 
 def verify_all(names: list[str] | None = None, build: Path = BUILD, jobs: int | None = None) -> dict:
     """Build, then check every cell in parallel; write build/results/<cell>.json; print progress."""
-    import os
     from . import tools
     tools.preflight()
     names = names or list(_cells.CELLS)
     library.build_all(out=build)
-    jobs = jobs or max(1, min(len(names) + 1, (os.cpu_count() or 2)))
+    jobs = jobs or max(1, min(len(names) + 1, tools.cores()))
     outdir = build / "results"
     outdir.mkdir(parents=True, exist_ok=True)
     results = {}

@@ -52,7 +52,10 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
 
 def run_deck(deck: Path, timeout: int = 300) -> dict[str, float]:
     """Run ngspice in batch mode; return the .meas values.  A failed measurement is absent."""
-    r = tools.run(["ngspice", "-b", deck.name], cwd=deck.parent, timeout=timeout, what=f"ngspice {deck}")
+    # one OpenMP thread per ngspice: runs are parallel across cells already, and busy-waiting
+    # OpenMP threads on an oversubscribed 2-core machine stalled a 1 s run for minutes
+    r = tools.run(["ngspice", "-b", deck.name], cwd=deck.parent, timeout=timeout, what=f"ngspice {deck}",
+                  env={"OMP_NUM_THREADS": "1"})
     out = r.stdout + r.stderr
     deck.with_suffix(".log").write_text(out)
     if re.search(r"(?i)(error|cannot).*\n", out) and "Transient solution failed" in out:

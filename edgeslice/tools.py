@@ -58,3 +58,11 @@ def preflight(tools_needed=VERIFY_TOOLS):
     pdk()
     for t in tools_needed:
         need(t)
+
+
+def cores() -> int:
+    """Cores this process may use (taskset / CI limits), not the machine's total."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
