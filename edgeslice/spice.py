@@ -14,6 +14,7 @@ CORNERS = {
     "ff": ("ff", -40, 1.95),
 }
 DEVICES = ("nfet_01v8", "pfet_01v8")   # the only devices our cells use
+SPICEINIT = "* written by edgeslice: single-threaded ngspice\nset num_threads=1\n"
 
 
 def model_file(corner: str, outdir: Path) -> Path:
@@ -52,8 +53,12 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
 
 def run_deck(deck: Path, timeout: int = 300) -> dict[str, float]:
     """Run ngspice in batch mode; return the .meas values.  A failed measurement is absent."""
-    # one OpenMP thread per ngspice: runs are parallel across cells already, and busy-waiting
-    # OpenMP threads on an oversubscribed 2-core machine stalled a 1 s run for minutes
+    # One OpenMP thread per ngspice (ngspice ignores OMP_NUM_THREADS; its own num_threads, read
+    # from .spiceinit, counts): runs are parallel across cells already, and spinning OpenMP
+    # threads on a loaded 2-core machine made a 0.3 s run take 6-30 s.
+    init = deck.parent / ".spiceinit"
+    if not init.exists() or init.read_text() != SPICEINIT:
+        init.write_text(SPICEINIT)
     r = tools.run(["ngspice", "-b", deck.name], cwd=deck.parent, timeout=timeout, what=f"ngspice {deck}",
                   env={"OMP_NUM_THREADS": "1"})
     out = r.stdout + r.stderr
