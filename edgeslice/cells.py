@@ -5,6 +5,9 @@ by hand; LVS compares the two.
 from __future__ import annotations
 
 import math
+import re
+from dataclasses import dataclass, field
+from typing import Callable
 
 import gdstk
 
@@ -90,23 +93,79 @@ def tapcell() -> gdstk.Cell:
     return c
 
 
-# name -> (builder, kind). kind: 'logic' cells are simulated for function, 'tap' get a DC test.
-CELLS = {
-    "es12t_inv_x1": (lambda: inverter(1), "logic"),
-    "es12t_inv_x2": (lambda: inverter(2), "logic"),
-    "es12t_inv_x4": (lambda: inverter(4), "logic"),
-    "es12t_tap": (tapcell, "tap"),
-}
+@dataclass(frozen=True)
+class Spec:
+    """What the rest of the package knows about a cell.  kind: logic (simulated against its
+    function), tap, tie, fill, decap.  outputs: pin -> Verilog expression over the inputs
+    (operators ~ & | ^ and parentheses; 1'b0 / 1'b1 constants)."""
+    name: str
+    build: Callable[[], gdstk.Cell]
+    kind: str
+    inputs: tuple = ()
+    outputs: dict = field(default_factory=dict)
+    doc: str = ""
 
-# Boolean function of each logic cell, used by the simulation check
-FUNCTIONS = {
-    "es12t_inv_x1": {"inputs": ["A"], "outputs": {"Y": lambda A: 1 - A}},
-    "es12t_inv_x2": {"inputs": ["A"], "outputs": {"Y": lambda A: 1 - A}},
-    "es12t_inv_x4": {"inputs": ["A"], "outputs": {"Y": lambda A: 1 - A}},
-}
+
+def _specs(*specs):
+    return {s.name: s for s in specs}
+
+
+CELLS = _specs(
+    Spec("es12t_inv_x1", lambda: inverter(1), "logic", ("A",), {"Y": "~A"}, "inverter, 1 finger"),
+    Spec("es12t_inv_x2", lambda: inverter(2), "logic", ("A",), {"Y": "~A"}, "inverter, 2 fingers"),
+    Spec("es12t_inv_x4", lambda: inverter(4), "logic", ("A",), {"Y": "~A"}, "inverter, 4 fingers"),
+    Spec("es12t_tap", tapcell, "tap", doc="well and substrate ties (VPB to VPWR, VNB to VGND)"),
+)
+
+
+def evaluate(expr: str, values: dict[str, int]) -> int:
+    """Value (0/1) of a Verilog output expression (~ & ^ |, parentheses, 1'b0/1'b1) for the inputs."""
+    toks = re.findall(r"1'b[01]|[A-Za-z_][A-Za-z0-9_]*|[~&|^()]", expr)
+    if "".join(toks) != re.sub(r"\s+", "", expr):
+        raise ValueError(f"cannot parse output expression '{expr}'")
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else None
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def unary():
+        t = take()
+        if t == "~":
+            return 1 - unary()
+        if t == "(":
+            v = level(0)
+            if take() != ")":
+                raise ValueError(f"unbalanced parentheses in '{expr}'")
+            return v
+        if t.startswith("1'b"):
+            return int(t[-1])
+        if t not in values:
+            raise ValueError(f"'{expr}' uses {t}, which is not an input")
+        return int(values[t]) & 1
+
+    ops = [("|", lambda x, y: x | y), ("^", lambda x, y: x ^ y), ("&", lambda x, y: x & y)]
+
+    def level(i):
+        if i == len(ops):
+            return unary()
+        v = level(i + 1)
+        while peek() == ops[i][0]:
+            take()
+            v = ops[i][1](v, level(i + 1))
+        return v
+
+    v = level(0)
+    if pos != len(toks):
+        raise ValueError(f"trailing tokens in '{expr}'")
+    return v
 
 
 def build(name: str) -> gdstk.Cell:
     if name not in CELLS:
         raise KeyError(f"no cell named '{name}'; known cells: {', '.join(sorted(CELLS))}")
-    return CELLS[name][0]()
+    return CELLS[name].build()

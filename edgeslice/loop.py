@@ -39,7 +39,7 @@ def tie_schematic(out: Path) -> Path:
 def verify_cell(name: str, build: Path = BUILD, corners=SIM_CORNERS) -> dict:
     if name not in _cells.CELLS:
         raise ToolError(f"no cell named '{name}'; known cells: {', '.join(sorted(_cells.CELLS))}")
-    kind = _cells.CELLS[name][1]
+    kind = _cells.CELLS[name].kind
     t0 = time.time()
     res = {"cell": name, "kind": kind, "errors": []}
     gds = build / "gds" / f"{name}.gds"
@@ -79,7 +79,7 @@ def verify_cell(name: str, build: Path = BUILD, corners=SIM_CORNERS) -> dict:
             break
         try:
             if kind == "logic":
-                r = v.simulate_function(ext["rcx"], name, _cells.FUNCTIONS[name], c, work / "sim")
+                r = v.simulate_function(ext["rcx"], _cells.CELLS[name], c, work / "sim")
             else:
                 r = v.simulate_supply_dc(ext["rcx"], name, c, work / "sim")
             res["sim"][c] = asdict(r)

@@ -183,17 +183,18 @@ def _gray(n: int) -> list[int]:
     return [i ^ (i >> 1) for i in range(1 << n)]
 
 
-def simulate_function(rcx: Path, cell: str, func: dict, corner: str, workdir: Path,
-                      load_ff: float = 10.0) -> SimResult:
+def simulate_function(rcx: Path, spec, corner: str, workdir: Path, load_ff: float = 10.0) -> SimResult:
     """Drive every input state (Gray-code order, then back to the start) into the extracted R+C
     netlist with VPB/VNB tied to the rails, sample every output at the end of each period and
     compare it with the cell's Boolean function; also measure the first output's delays."""
     from . import spice
+    from .cells import evaluate
+    cell = spec.name
     section, temp, vdd = spice.CORNERS[corner]
     workdir.mkdir(parents=True, exist_ok=True)
     models = spice.model_file(corner, workdir.parent / "models")
     ports = spice.subckt_ports(rcx, cell)
-    ins, outs = func["inputs"], func["outputs"]
+    ins, outs = list(spec.inputs), spec.outputs
     period, edge = 4e-9, 60e-12
     seq = _gray(len(ins))
     seq = seq + [seq[0]]
@@ -222,7 +223,7 @@ def simulate_function(rcx: Path, cell: str, func: dict, corner: str, workdir: Pa
         t = (i + 1) * period - 0.1e-9
         bits = {n: (v >> k) & 1 for k, n in enumerate(ins)}
         for o, f in outs.items():
-            samples.append((f"s{i}_{o}".lower(), o, f(**bits), t))
+            samples.append((f"s{i}_{o}".lower(), o, evaluate(f, bits), t))
             lines.append(f".meas tran s{i}_{o} FIND v({o}) AT={t:.4e}")
     o0, i0 = next(iter(outs)), ins[0]
     half = vdd / 2

@@ -48,7 +48,7 @@ def test_only_contact_removed_is_caught_by_lvs_and_simulation(tmp_path):
     ext = v.extract(gds, "es12t_inv_x1", tmp_path / "ext")
     r = v.lvs(ext["lvs"], SCHEM / "es12t_inv_x1.cdl", "es12t_inv_x1", tmp_path / "lvs")
     assert not r.match, "LVS passed a cell whose input has no contact"
-    s = v.simulate_function(ext["rcx"], "es12t_inv_x1", cells.FUNCTIONS["es12t_inv_x1"], "tt", tmp_path / "sim")
+    s = v.simulate_function(ext["rcx"], cells.CELLS["es12t_inv_x1"], "tt", tmp_path / "sim")
     assert not s.ok, s.detail
 
 

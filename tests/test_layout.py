@@ -51,7 +51,7 @@ def test_power_rails(name):
         assert y1 - y0 == pytest.approx(R.template.rail_w) and (y0 + y1) / 2 == pytest.approx(y)
 
 
-@pytest.mark.parametrize("name", [n for n, (f, k) in cells.CELLS.items() if k == "logic"])
+@pytest.mark.parametrize("name", [n for n, s in cells.CELLS.items() if s.kind == "logic"])
 def test_signal_pins_on_li1_on_the_track_grid(name):
     """Each signal pin is on li1 and holds an mcon-sized landing centred on an li1 track
     (x = 0.23 + 0.46 i) and a met1 track (y = 0.17 + 0.34 j)."""
@@ -69,7 +69,7 @@ def test_signal_pins_on_li1_on_the_track_grid(name):
         assert pts, f"{name}.{n} {x0, y0, x1, y1} has no access point on the pin grid"
 
 
-@pytest.mark.parametrize("name", [n for n, (f, k) in cells.CELLS.items() if k == "logic"])
+@pytest.mark.parametrize("name", [n for n, s in cells.CELLS.items() if s.kind == "logic"])
 def test_logic_cells_have_no_taps(name):
     assert not cells.build(name).get_polygons(layer=65, datatype=44)
 
