@@ -12,7 +12,7 @@ from pathlib import Path
 import gdstk
 
 from . import cells as _cells
-from .primitives import rect, snap
+from .primitives import R, rect, snap
 from .template import H
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -85,9 +85,17 @@ def write_array(cells: list[gdstk.Cell], tapc: gdstk.Cell, path: Path, nrows: in
     for r in range(nrows):
         k = r % max(1, len(logic))
         order = logic[k:] + logic[:k]
-        row = [tapc]
+        row, run = [tapc], 0.0
         for c in order:
-            row += [c, c]
+            for _ in range(2):
+                w = cell_width(c)
+                # a tap whenever the next cell would put diffusion further than the table's tap
+                # pitch from the last tap (latchup.tap_pitch, from LU.2 / LU.3)
+                if run + w > R.latchup.tap_pitch - cell_width(tapc):
+                    row.append(tapc)
+                    run = 0.0
+                row.append(c)
+                run += w
         row.append(tapc)
         rows.append(row)
     top = gdstk.Cell("es12t_array")

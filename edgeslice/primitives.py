@@ -50,7 +50,7 @@ def boundary(cell: gdstk.Cell, w: float, h: float):
 def contact_positions(lo: float, hi: float, size: float, space: float, enc: float) -> list[float]:
     """Centres of as many cuts of `size` at pitch size+space as fit in [lo+enc, hi-enc], centred."""
     avail = (hi - lo) - 2 * enc
-    n = int((avail + space) // (size + space) + 1e-9)
+    n = int((avail + space + 1e-9) // (size + space))
     if n < 1:
         raise ValueError(f"no room for a contact in [{lo}, {hi}] with enclosure {enc}")
     span = n * size + (n - 1) * space

@@ -101,8 +101,9 @@ def new_cell(name: str, sites: int, *, wells: bool = True, implants: bool = True
             pin(c, "VPB", "nwell", 0, NW_Y0, w, H, draw=False)
             pin(c, "VNB", "pwell", 0, 0, w, NW_Y0, draw=False)
     if implants:
-        rect(c, "nsdm", 0, 0, w, NW_Y0)
-        rect(c, "psdm", 0, NW_Y0, w, H)
+        e = R.template.implant_ext
+        rect(c, "nsdm", 0, -e, w, NW_Y0)
+        rect(c, "psdm", 0, NW_Y0, w, H + e)
     return row
 
 

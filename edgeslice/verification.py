@@ -269,3 +269,93 @@ def simulate_supply_dc(netlist: Path, cell: str, corner: str, workdir: Path, lim
     i = vals["i_vdd"]
     ok = i < limit_a
     return SimResult(ok, corner, f"I(VPWR)={i:.2e} A {'<' if ok else '>='} {limit_a:.0e} A", {"i_vdd": i})
+
+
+def simulate_tie(netlist: Path, spec, corner: str, workdir: Path, load_a: float = 20e-6,
+                 max_drop: float = 0.10) -> SimResult:
+    """Tie cells: DC operating points with the output loaded by `load_a` (drawn out of a tie-high
+    into VGND, pushed into a tie-low from VPWR) and unloaded; the output must stay within
+    `max_drop` of its rail under load.  A tie drives only gates: 20 uA is over a thousand times the
+    gate and junction leakage of a fan-out of ten, so a weak or broken tie shows at once."""
+    from . import spice
+    from .cells import evaluate
+    section, temp, vdd = spice.CORNERS[corner]
+    workdir.mkdir(parents=True, exist_ok=True)
+    models = spice.model_file(corner, workdir.parent / "models")
+    ports = spice.subckt_ports(netlist, spec.name)
+    conn = {"VPB": "VPWR", "VNB": "VGND"}
+    (out, expr), = spec.outputs.items()
+    level = evaluate(expr, {})
+    src = f"Iload {out} 0 DC {load_a}" if level else f"Iload VPWR {out} DC {load_a}"
+    lines = [f"* {spec.name} tie DC at {corner}", f'.include "{models.resolve()}"', f'.include "{netlist.resolve()}"',
+             f".temp {temp}", f"Vpwr VPWR 0 {vdd}", "Vgnd VGND 0 0",
+             "Xdut " + " ".join(conn.get(p, p) for p in ports) + f" {spec.name}", src,
+             ".control", "op", f"let v_loaded = v({out})", "print v_loaded",
+             "alter Iload dc=0", "op", f"let v_open = v({out})", "print v_open", ".endc", ".end"]
+    deck = workdir / f"{spec.name}_{corner}_tie.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    vals = spice.run_deck(deck)
+    if "v_loaded" not in vals or "v_open" not in vals:
+        return SimResult(False, corner, "tie output not measured")
+    want = vdd if level else 0.0
+    drop, drop0 = abs(vals["v_loaded"] - want), abs(vals["v_open"] - want)
+    ok = drop <= max_drop and drop0 <= 0.01
+    return SimResult(ok, corner, f"{out}={vals['v_loaded']:.3f} V at {load_a*1e6:.0f} uA (drop {drop*1e3:.0f} mV, "
+                     f"limit {max_drop*1e3:.0f}); unloaded {vals['v_open']:.3f} V",
+                     {"v_loaded": vals["v_loaded"], "v_open": vals["v_open"]})
+
+
+def ports_only_lvs(layout_netlist: Path, schematic: Path, cell: str) -> LvsResult:
+    """Cells without devices (fill): netgen skips a cell with no elements ('Not checked'), so
+    compare what there is: no devices on either side and the same set of distinct ports
+    (a short merges two ports into one net, which this catches)."""
+    from . import spice
+    lay = spice.subckt_ports(layout_netlist, cell)
+    sch = spice.subckt_ports(schematic, cell)
+    why = []
+    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends", layout_netlist.read_text(), re.M | re.S | re.I)
+    if body and re.search(r"^[XMRCD]", body.group(0), re.M | re.I):
+        why.append("layout has devices")
+    if sorted(lay) != sorted(sch):
+        why.append(f"ports differ: layout {sorted(lay)} schematic {sorted(sch)}")
+    return LvsResult(not why, why, layout_netlist)
+
+
+COX_MIN_FF_UM2 = 5.0    # lower bound for the 1.8 V gate oxide (about 8 fF/um^2 nominal)
+
+
+def simulate_decap(netlist: Path, spec, corner: str, workdir: Path, gate_area_um2: float) -> SimResult:
+    """Decap cells: capacitance between VPWR and VGND from an AC run at 1 MHz around the DC
+    operating point, and leakage from that operating point.  The capacitance must reach the
+    drawn gate area times COX_MIN_FF_UM2 (a keeper that does not hold its node leaves the gates
+    in series or floating and fails this); leakage must stay under 1 nA."""
+    from . import spice
+    section, temp, vdd = spice.CORNERS[corner]
+    workdir.mkdir(parents=True, exist_ok=True)
+    models = spice.model_file(corner, workdir.parent / "models")
+    ports = spice.subckt_ports(netlist, spec.name)
+    conn = {"VPB": "VPWR", "VNB": "VGND"}
+    lines = [f"* {spec.name} capacitance and leakage at {corner}", f'.include "{models.resolve()}"',
+             f'.include "{netlist.resolve()}"', f".temp {temp}", f"Vpwr VPWR 0 DC {vdd} AC 1", "Vgnd VGND 0 0",
+             "Xdut " + " ".join(conn.get(p, p) for p in ports) + f" {spec.name}",
+             ".control", "op", "let i_leak = abs(i(vpwr))", "print i_leak",
+             "ac lin 1 1e6 1e6", "let c_f = abs(imag(i(vpwr))) / (2*3.141592653589793*1e6)", "print c_f",
+             ".endc", ".end"]
+    deck = workdir / f"{spec.name}_{corner}_decap.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    vals = spice.run_deck(deck)
+    if "c_f" not in vals or "i_leak" not in vals:
+        return SimResult(False, corner, "capacitance or leakage not measured")
+    c, i = vals["c_f"], vals["i_leak"]
+    cmin = gate_area_um2 * COX_MIN_FF_UM2 * 1e-15
+    ok = c >= cmin and i < 1e-9
+    return SimResult(ok, corner, f"C={c*1e15:.1f} fF (>= {cmin*1e15:.1f}), leakage {i*1e15:.3g} fA",
+                     {"c_f": c, "i_leak": i})
+
+
+def gate_area(netlist: Path) -> float:
+    """Sum of W x L (um^2) of the MOSFETs in a netlist."""
+    a = 0.0
+    for m in re.finditer(r"sky130_fd_pr__[np]fet_01v8\b.*?\bw=([0-9.]+).*?\bl=([0-9.]+)", netlist.read_text()):
+        a += float(m.group(1)) * float(m.group(2))
+    return a

@@ -23,8 +23,12 @@ contention nodes, no ratioed keepers.
 | `build/report.md` (also printed) | the per-cell table: sites, area, Magic DRC, KLayout DRC, LVS, function at tt and ss, XOR margin to the nearest kit cell |
 | `build/png/<cell>.png` | a picture of each cell (KLayout) |
 | `lib/cdl/edgeslice_12t.cdl` (committed) | the hand-written schematics of all cells, concatenated |
+| `lib/verilog/edgeslice_12t.v`, `edgeslice_12t_bb.v` (committed) | functional/timing models (`USE_POWER_PINS` for power ports, `FUNCTIONAL` drops `specify`) and blackboxes, from the cell Specs |
+| `lib/lef/es12t_site.lef`, `lib/lef/edgeslice_12t.lef` (committed) | the site (from the template) and the cell abstracts (Magic `lef write` of the built layout) |
 
 One cell: `bin/edgeslice verify es12t_inv_x1`. List of cells: `bin/edgeslice cells`.
+`make views` regenerates everything under `lib/`; `make place` places one instance of every cell with
+OpenROAD on es12t rows from the committed LEF (needs `FLOW_HOME`, the ORFS `flow` folder).
 Nothing under `build/` is committed (GDS, extracted netlists and reports are rebuilt from source).
 
 ## How it is built
@@ -57,7 +61,7 @@ extresist for simulation); netgen LVS against `schematics/<cell>.cdl` (written b
 never from the layout); ngspice on the extracted R+C netlist at tt 25 C 1.80 V and ss 100 C 1.60 V
 comparing every input state with the cell's Boolean function (cells without logic: a supply DC test);
 a KLayout XOR of diff, tap, poly, licon1, li1, mcon and met1 against every sky130_fd_sc_hd cell in
-all 8 orientations, which must leave at least 25 % of our drawn area and 10 shapes different.
+all 8 orientations, which must leave at least 25 % of our drawn area different, in 3 or more shapes.
 The tap cell's LVS is that of a tap | inv_x1 | tap row: the taps alone must tie the inverter's VPB
 to VPWR and VNB to VGND.
 
@@ -72,6 +76,7 @@ to VPWR and VNB to VGND.
 
 ## Tools
 
-magic 8.3, netgen 1.5, KLayout 0.30, ngspice 45 on PATH; sky130A under `$PDK_ROOT`. Python packages
+magic 8.3, netgen 1.5, KLayout 0.30, ngspice 45 on PATH; sky130A under `$PDK_ROOT`. The view tests also
+need iverilog 13, verilator 5, yosys and openroad on PATH and `$FLOW_HOME/platforms/sky130hd`. Python packages
 (pinned in `requirements.txt`): gdstk, numpy, PyYAML, pytest. KLayout scripts run in KLayout's own
 Python (`klayout -b` / `-zz`), so the klayout PyPI package is not needed.
