@@ -74,3 +74,34 @@ def test_xor_finds_a_kit_copy(tmp_path):
     out.write_gds(gds)
     x = v.xor_kit(gds, "kitcopy", tmp_path)
     assert x.closest == "sky130_fd_sc_hd__inv_2" and x.area_frac < 1e-6 and x.shapes == 0
+
+
+def test_clock_buffer_inner_node_cut_is_caught(tmp_path):
+    """es12t_clkbuf_x2 with the contact from the inner node n1 to the second stage's gates removed
+    (stage 2 then floats): LVS and the extracted simulation against X = A must both fail."""
+    c = cells.build("es12t_clkbuf_x2")
+    pad2 = 3 * 0.46          # stage 1 ends at 0.92; the stage-2 input pad is one site on
+    hit = [p for p in c.polygons if (p.layer, p.datatype) == (66, 44)
+           and abs(p.bounding_box()[0][0] + 0.085 - pad2) < 1e-6 and abs(p.bounding_box()[0][1] + 0.085 - GAP_Y) < 1e-6]
+    assert len(hit) == 1
+    c.remove(hit[0])
+    gds = _write(c, tmp_path / "cut.gds")
+    ext = v.extract(gds, "es12t_clkbuf_x2", tmp_path / "ext")
+    r = v.lvs(ext["lvs"], SCHEM / "es12t_clkbuf_x2.cdl", "es12t_clkbuf_x2", tmp_path / "lvs")
+    assert not r.match
+    s = v.simulate_function(ext["rcx"], cells.CELLS["es12t_clkbuf_x2"], "tt", tmp_path / "sim")
+    assert not s.ok, s.detail
+
+
+def test_tie_without_its_diode_is_caught(tmp_path):
+    """es12t_tiehi with the li1 link from the diode-connected nfet's drain to the gate pad cut
+    (n1 floats): the loaded-output DC test or LVS must fail."""
+    c = cells.build("es12t_tiehi")
+    bars = [p for p in c.polygons if (p.layer, p.datatype) == (67, 20)
+            and abs(p.bounding_box()[0][1] - (GAP_Y - 0.085)) < 1e-6 and p.bounding_box()[1][0] - p.bounding_box()[0][0] > 0.5]
+    assert len(bars) == 1
+    c.remove(bars[0])
+    gds = _write(c, tmp_path / "cut.gds")
+    ext = v.extract(gds, "es12t_tiehi", tmp_path / "ext")
+    r = v.lvs(ext["lvs"], SCHEM / "es12t_tiehi.cdl", "es12t_tiehi", tmp_path / "lvs")
+    assert not r.match
