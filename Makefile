@@ -2,12 +2,13 @@
 #   make        set up the venv, build every cell, regenerate the views, run the verification loop,
 #               print the per-cell table (build/report.md) and draw build/png/<cell>.png
 #   make test   the test suite (tests/), including the damage tests
+#   make place  OpenROAD placement check of the committed LEF (needs FLOW_HOME)
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed-$(shell cat requirements.txt pyproject.toml | cksum | cut -d' ' -f1)
 
-.PHONY: all setup build views check verify test clean
+.PHONY: all setup build views check verify place test clean
 all: check
 
 setup: $(STAMP)
@@ -26,6 +27,9 @@ views: setup
 # the whole verification loop on every cell; one cell: $(PY) -m edgeslice verify es12t_inv_x1
 check verify: setup views
 	$(PY) -m edgeslice verify
+
+place: setup
+	$(PY) -m edgeslice place
 
 test: setup
 	$(PY) -m pytest -q

@@ -1,4 +1,4 @@
-"""edgeslice command line: build | verify [CELL ...] | report | views | cells."""
+"""edgeslice command line: build | verify [CELL ...] | report | views | place | cells."""
 from __future__ import annotations
 
 import argparse
@@ -16,6 +16,7 @@ def main(argv=None) -> int:
     v.add_argument("cells", nargs="*")
     v.add_argument("-j", "--jobs", type=int, default=None)
     sub.add_parser("views", help="regenerate the committed views (lib/)")
+    sub.add_parser("place", help="OpenROAD placement check of the committed LEF (one instance of every cell)")
     sub.add_parser("cells", help="list the cells")
     a = ap.parse_args(argv)
     try:
@@ -26,7 +27,17 @@ def main(argv=None) -> int:
             for n, p in library.build_all().items():
                 print(f"{n}: {p.relative_to(library.ROOT)}")
         elif a.cmd == "views":
-            print(views.write_cdl().relative_to(library.ROOT))
+            for p in views.write_all():
+                print(p.relative_to(library.ROOT))
+        elif a.cmd == "place":
+            from . import place
+            r = place.place()
+            print(f"OpenROAD placement of {len(r.insts)} instances on {len(r.rows)} rows: "
+                  f"{'PASS' if r.ok else 'FAIL'} (log: build/place/place.log)")
+            if not r.ok:
+                for p in r.problems:
+                    print(f"  {p}", file=sys.stderr)
+                return 1
         elif a.cmd == "verify":
             for n in a.cells:
                 if n not in cells.CELLS:

@@ -2,6 +2,9 @@
 committed files equal the regenerated ones.
 
 lib/cdl/edgeslice_12t.cdl : the hand-written schematics/<cell>.cdl, concatenated in library order.
+lib/verilog/edgeslice_12t.v, edgeslice_12t_bb.v : from the cell Specs (edgeslice/verilog.py).
+lib/lef/es12t_site.lef, edgeslice_12t.lef : the site, and Magic `lef write` of the built layout
+    (edgeslice/lef.py).
 """
 from __future__ import annotations
 
@@ -31,3 +34,9 @@ def write_cdl(out: Path | None = None) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(cdl_text())
     return out
+
+
+def write_all() -> list[Path]:
+    """Every committed view: CDL, Verilog (model and blackbox), site LEF and cell LEF."""
+    from . import lef, verilog
+    return [write_cdl(), *verilog.write_verilog(), *lef.write_lef()]

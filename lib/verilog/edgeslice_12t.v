@@ -1,0 +1,494 @@
+// edgeslice_12t: functional and timing models of every cell.
+// Written by `make views` (edgeslice/verilog.py) from edgeslice/cells.py; do not edit.
+// `define USE_POWER_PINS for the VPWR/VGND/VPB/VNB ports; `define FUNCTIONAL to leave out the specify blocks.
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+// es12t_inv_x1: inverter, 1 finger
+`celldefine
+module es12t_inv_x1 (
+    Y,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output Y   ;
+    input  A   ;
+    /* verilator lint_off UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    // outputs are x unless the cell is powered (VPWR = 1, VGND = 0)
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign Y = pwrgood ? (~A) : 1'bx;
+`else
+    assign Y = ~A;
+`endif
+`ifndef FUNCTIONAL
+    specify
+        (A -=> Y) = (0:0:0, 0:0:0);  // negative_unate; rise, fall
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+// es12t_inv_x2: inverter, 2 fingers
+`celldefine
+module es12t_inv_x2 (
+    Y,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output Y   ;
+    input  A   ;
+    /* verilator lint_off UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    // outputs are x unless the cell is powered (VPWR = 1, VGND = 0)
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign Y = pwrgood ? (~A) : 1'bx;
+`else
+    assign Y = ~A;
+`endif
+`ifndef FUNCTIONAL
+    specify
+        (A -=> Y) = (0:0:0, 0:0:0);  // negative_unate; rise, fall
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+// es12t_inv_x4: inverter, 4 fingers
+`celldefine
+module es12t_inv_x4 (
+    Y,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output Y   ;
+    input  A   ;
+    /* verilator lint_off UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    // outputs are x unless the cell is powered (VPWR = 1, VGND = 0)
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign Y = pwrgood ? (~A) : 1'bx;
+`else
+    assign Y = ~A;
+`endif
+`ifndef FUNCTIONAL
+    specify
+        (A -=> Y) = (0:0:0, 0:0:0);  // negative_unate; rise, fall
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+// es12t_clkbuf_x2: clock buffer, 1 + 2 fingers
+`celldefine
+module es12t_clkbuf_x2 (
+    X,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output X   ;
+    input  A   ;
+    /* verilator lint_off UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    // outputs are x unless the cell is powered (VPWR = 1, VGND = 0)
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign X = pwrgood ? (A) : 1'bx;
+`else
+    assign X = A;
+`endif
+`ifndef FUNCTIONAL
+    specify
+        (A +=> X) = (0:0:0, 0:0:0);  // positive_unate; rise, fall
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+// es12t_clkbuf_x4: clock buffer, 1 + 4 fingers
+`celldefine
+module es12t_clkbuf_x4 (
+    X,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output X   ;
+    input  A   ;
+    /* verilator lint_off UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    // outputs are x unless the cell is powered (VPWR = 1, VGND = 0)
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign X = pwrgood ? (A) : 1'bx;
+`else
+    assign X = A;
+`endif
+`ifndef FUNCTIONAL
+    specify
+        (A +=> X) = (0:0:0, 0:0:0);  // positive_unate; rise, fall
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+// es12t_clkbuf_x8: clock buffer, 2 + 8 fingers
+`celldefine
+module es12t_clkbuf_x8 (
+    X,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output X   ;
+    input  A   ;
+    /* verilator lint_off UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    // outputs are x unless the cell is powered (VPWR = 1, VGND = 0)
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign X = pwrgood ? (A) : 1'bx;
+`else
+    assign X = A;
+`endif
+`ifndef FUNCTIONAL
+    specify
+        (A +=> X) = (0:0:0, 0:0:0);  // positive_unate; rise, fall
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+// es12t_tiehi: tie-high: HI driven by a pfet, no gate on a rail
+`celldefine
+module es12t_tiehi (
+    HI
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output HI  ;
+    /* verilator lint_off UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    // outputs are x unless the cell is powered (VPWR = 1, VGND = 0)
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign HI = pwrgood ? (1'b1) : 1'bx;
+`else
+    assign HI = 1'b1;
+`endif
+endmodule
+`endcelldefine
+
+// es12t_tielo: tie-low: LO driven by an nfet, no gate on a rail
+`celldefine
+module es12t_tielo (
+    LO
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output LO  ;
+    /* verilator lint_off UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    // outputs are x unless the cell is powered (VPWR = 1, VGND = 0)
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign LO = pwrgood ? (1'b0) : 1'bx;
+`else
+    assign LO = 1'b0;
+`endif
+endmodule
+`endcelldefine
+
+// es12t_tap: well and substrate ties (VPB to VPWR, VNB to VGND)
+`celldefine
+module es12t_tap (
+`ifdef USE_POWER_PINS
+    VPWR,
+    VGND
+`endif
+);
+    /* verilator lint_off UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+    // no function: a physical-only cell
+endmodule
+`endcelldefine
+
+// es12t_fill_x1: filler, 1 site
+`celldefine
+module es12t_fill_x1 (
+`ifdef USE_POWER_PINS
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    /* verilator lint_off UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+    // no function: a physical-only cell
+endmodule
+`endcelldefine
+
+// es12t_fill_x2: filler, 2 sites
+`celldefine
+module es12t_fill_x2 (
+`ifdef USE_POWER_PINS
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    /* verilator lint_off UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+    // no function: a physical-only cell
+endmodule
+`endcelldefine
+
+// es12t_fill_x4: filler, 4 sites
+`celldefine
+module es12t_fill_x4 (
+`ifdef USE_POWER_PINS
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    /* verilator lint_off UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+    // no function: a physical-only cell
+endmodule
+`endcelldefine
+
+// es12t_decap_x4: decoupling capacitor, 4 sites, 1 finger pair
+`celldefine
+module es12t_decap_x4 (
+`ifdef USE_POWER_PINS
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    /* verilator lint_off UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+    // no function: a physical-only cell
+endmodule
+`endcelldefine
+
+// es12t_decap_x8: decoupling capacitor, 8 sites, 3 finger pairs
+`celldefine
+module es12t_decap_x8 (
+`ifdef USE_POWER_PINS
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    /* verilator lint_off UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+    // no function: a physical-only cell
+endmodule
+`endcelldefine
+
+`default_nettype wire

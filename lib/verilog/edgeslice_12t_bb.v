@@ -1,0 +1,360 @@
+// edgeslice_12t: blackbox (port-only) modules of every cell.
+// Written by `make views` (edgeslice/verilog.py) from edgeslice/cells.py; do not edit.
+// `define USE_POWER_PINS for the VPWR/VGND/VPB/VNB ports.
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+// es12t_inv_x1: inverter, 1 finger
+(* blackbox *)
+module es12t_inv_x1 (
+    Y,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output Y   ;
+    input  A   ;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+endmodule
+
+// es12t_inv_x2: inverter, 2 fingers
+(* blackbox *)
+module es12t_inv_x2 (
+    Y,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output Y   ;
+    input  A   ;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+endmodule
+
+// es12t_inv_x4: inverter, 4 fingers
+(* blackbox *)
+module es12t_inv_x4 (
+    Y,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output Y   ;
+    input  A   ;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+endmodule
+
+// es12t_clkbuf_x2: clock buffer, 1 + 2 fingers
+(* blackbox *)
+module es12t_clkbuf_x2 (
+    X,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output X   ;
+    input  A   ;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+endmodule
+
+// es12t_clkbuf_x4: clock buffer, 1 + 4 fingers
+(* blackbox *)
+module es12t_clkbuf_x4 (
+    X,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output X   ;
+    input  A   ;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+endmodule
+
+// es12t_clkbuf_x8: clock buffer, 2 + 8 fingers
+(* blackbox *)
+module es12t_clkbuf_x8 (
+    X,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output X   ;
+    input  A   ;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+endmodule
+
+// es12t_tiehi: tie-high: HI driven by a pfet, no gate on a rail
+(* blackbox *)
+module es12t_tiehi (
+    HI
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output HI  ;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+endmodule
+
+// es12t_tielo: tie-low: LO driven by an nfet, no gate on a rail
+(* blackbox *)
+module es12t_tielo (
+    LO
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output LO  ;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+endmodule
+
+// es12t_tap: well and substrate ties (VPB to VPWR, VNB to VGND)
+(* blackbox *)
+module es12t_tap (
+`ifdef USE_POWER_PINS
+    VPWR,
+    VGND
+`endif
+);
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+`endif
+endmodule
+
+// es12t_fill_x1: filler, 1 site
+(* blackbox *)
+module es12t_fill_x1 (
+`ifdef USE_POWER_PINS
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+endmodule
+
+// es12t_fill_x2: filler, 2 sites
+(* blackbox *)
+module es12t_fill_x2 (
+`ifdef USE_POWER_PINS
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+endmodule
+
+// es12t_fill_x4: filler, 4 sites
+(* blackbox *)
+module es12t_fill_x4 (
+`ifdef USE_POWER_PINS
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+endmodule
+
+// es12t_decap_x4: decoupling capacitor, 4 sites, 1 finger pair
+(* blackbox *)
+module es12t_decap_x4 (
+`ifdef USE_POWER_PINS
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+endmodule
+
+// es12t_decap_x8: decoupling capacitor, 8 sites, 3 finger pairs
+(* blackbox *)
+module es12t_decap_x8 (
+`ifdef USE_POWER_PINS
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+endmodule
+
+`default_nettype wire

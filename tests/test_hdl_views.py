@@ -1,0 +1,232 @@
+"""Verilog views (lib/verilog): committed = regenerated, compile with Icarus (power pins on/off,
+specify on/off), lint clean with Verilator -Wall, every logic/tie model equals cells.evaluate()
+for every input state, specify arcs equal the function's arcs (and the Liberty's, once it exists),
+the blackbox file is read by Yosys as blackboxes with the cells' ports."""
+import json
+import re
+import subprocess
+
+import pytest
+
+from edgeslice import cells, verilog, tools
+from edgeslice.library import ROOT
+
+V = verilog.LIB / "edgeslice_12t.v"
+BB = verilog.LIB / "edgeslice_12t_bb.v"
+DEFINES = [[], ["USE_POWER_PINS"], ["FUNCTIONAL"], ["USE_POWER_PINS", "FUNCTIONAL"]]
+FUNCTIONAL_KINDS = ("logic", "tie")
+
+
+def _run(cmd, cwd):
+    tools.need(cmd[0])
+    return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=300)
+
+
+def _d(defs):
+    return [f"-D{d}" for d in defs]
+
+
+def test_committed_verilog_equals_regenerated():
+    assert V.read_text() == verilog.verilog_text(), "run `make views` and commit lib/verilog"
+    assert BB.read_text() == verilog.verilog_text(blackbox=True), "run `make views` and commit lib/verilog"
+
+
+def test_every_cell_has_a_module_with_its_ports():
+    text = V.read_text()
+    for n, s in cells.CELLS.items():
+        m = re.search(rf"^module {n} \((.*?)\);", text, re.M | re.S)
+        assert m, n
+        got = [p.strip() for p in re.sub(r"`\w+( \w+)?", "", m.group(1)).split(",") if p.strip()]
+        assert got == verilog.ports(s), (n, got)
+
+
+@pytest.mark.parametrize("defs", DEFINES, ids=lambda d: "+".join(d) or "plain")
+def test_iverilog_compiles_clean(tmp_path, defs):
+    # -gspecify: specify paths are elaborated; -Ttyp picks the typ delay (no min:typ:max warning)
+    for f in (V, BB):
+        r = _run(["iverilog", "-g2012", "-gspecify", "-Ttyp", *_d(defs), "-o", str(tmp_path / "a.out"), str(f)], tmp_path)
+        assert r.returncode == 0 and not (r.stdout + r.stderr).strip(), r.stdout + r.stderr
+
+
+def _lint_top(pp: bool) -> str:
+    """A top instantiating every cell (Verilator needs one top): signal pins to top ports,
+    power pins to supply nets when USE_POWER_PINS is defined."""
+    ins, outs, body = [], [], []
+    for n, s in cells.CELLS.items():
+        conns = []
+        for i in s.inputs:
+            ins.append(f"{n}_{i}")
+            conns.append(f".{i}({n}_{i})")
+        for o in s.outputs:
+            outs.append(f"{n}_{o}")
+            conns.append(f".{o}({n}_{o})")
+        if pp:
+            conns += [f".{p}({p.lower()})" for p in verilog.power_ports(s)]
+        body.append(f"    {n} u_{n} ({', '.join(conns)});")
+    ports = [f"input wire {i}" for i in ins] + [f"output wire {o}" for o in outs]
+    supplies = ["    supply1 vpwr, vpb;", "    supply0 vgnd, vnb;"] if pp else []
+    return ("`default_nettype none\nmodule lint_top (\n    " + ",\n    ".join(ports) + "\n);\n"
+            + "\n".join(supplies + body) + "\nendmodule\n")
+
+
+@pytest.mark.parametrize("pp", [False, True], ids=["plain", "power_pins"])
+@pytest.mark.parametrize("functional", [True, False], ids=["functional", "specify"])
+def test_verilator_lint_wall(tmp_path, pp, functional):
+    """-Wall with two warnings off, each for a stated reason:
+    DECLFILENAME: a library file holds many modules, so its name cannot match each module's;
+    SPECIFYIGN (only when specify is compiled in): Verilator does not simulate specify paths
+    and says so; they are checked by Icarus (-gspecify) above."""
+    (tmp_path / "lint_top.v").write_text(_lint_top(pp))
+    defs = (["USE_POWER_PINS"] if pp else []) + (["FUNCTIONAL"] if functional else [])
+    off = ["-Wno-DECLFILENAME"] + ([] if functional else ["-Wno-SPECIFYIGN"])
+    r = _run(["verilator", "--lint-only", "-Wall", *off, *_d(defs), "--top-module", "lint_top",
+              str(V), "lint_top.v"], tmp_path)
+    assert r.returncode == 0 and "%Warning" not in r.stderr and "%Error" not in r.stderr, r.stderr
+
+
+def _testbench(pp: bool) -> str:
+    """Self-checking: drives every input state of every logic/tie cell, compares each output with
+    the value cells.evaluate() gives; with power pins also checks an unpowered cell gives x."""
+    L = ["`timescale 1ns / 1ps", "module tb;", "    integer errors = 0;", "    reg vpwr = 1'b1, vgnd = 1'b0;"]
+    run = []
+    for n, s in cells.CELLS.items():
+        if s.kind not in FUNCTIONAL_KINDS:
+            continue
+        conns = []
+        for i in s.inputs:
+            L.append(f"    reg {n}_{i} = 1'b0;")
+            conns.append(f".{i}({n}_{i})")
+        for o in s.outputs:
+            L.append(f"    wire {n}_{o};")
+            conns.append(f".{o}({n}_{o})")
+        if pp:
+            conns += [f".{p}({'vpwr' if p in ('VPWR', 'VPB') else 'vgnd'})" for p in verilog.power_ports(s)]
+        L.append(f"    {n} u_{n} ({', '.join(conns)});")
+        for st in verilog.states(s):
+            run += [f"        {n}_{i} = 1'b{v};" for i, v in st.items()]
+            run.append("        #1;")
+            for o, e in s.outputs.items():
+                want = cells.evaluate(e, st)
+                label = " ".join(f"{i}={v}" for i, v in st.items()) or "-"
+                run.append(f"        if ({n}_{o} !== 1'b{want}) begin errors = errors + 1; "
+                           f"$display(\"FAIL {n} {label}: {o}=%b, want {want}\", {n}_{o}); end")
+                run.append(f"        else $display(\"CHECKED {n} {label} {o}={want}\");")
+        if pp:
+            run += ["        vpwr = 1'b0; #1;"]
+            for o in s.outputs:
+                run.append(f"        if ({n}_{o} !== 1'bx) begin errors = errors + 1; "
+                           f"$display(\"FAIL {n} unpowered: {o}=%b, want x\", {n}_{o}); end")
+            run += ["        vpwr = 1'b1; #1;"]
+    L += ["    initial begin", *run, "        $display(\"TB_DONE errors=%0d\", errors);", "        $finish;",
+          "    end", "endmodule"]
+    return "\n".join(L) + "\n"
+
+
+@pytest.mark.parametrize("defs", [[], ["USE_POWER_PINS"], ["FUNCTIONAL"]], ids=lambda d: "+".join(d) or "plain")
+def test_models_equal_cell_functions(tmp_path, defs):
+    pp = "USE_POWER_PINS" in defs
+    (tmp_path / "tb.v").write_text(_testbench(pp))
+    r = _run(["iverilog", "-g2012", "-gspecify", "-Ttyp", *_d(defs), "-o", "tb.vvp", str(V), "tb.v"], tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    r = _run(["vvp", "-n", "tb.vvp"], tmp_path)
+    out = r.stdout
+    assert "TB_DONE errors=0" in out and "FAIL" not in out, out
+    want = sum(len(s.outputs) * 2 ** len(s.inputs) for s in cells.CELLS.values() if s.kind in FUNCTIONAL_KINDS)
+    assert out.count("CHECKED ") == want, out
+
+
+def test_testbench_catches_a_wrong_model(tmp_path):
+    """Damage: a copy of the models with the first logic cell's function complemented fails."""
+    s = next(s for s in cells.CELLS.values() if s.kind == "logic")
+    o, e = next(iter(s.outputs.items()))
+    text = V.read_text().replace(f"    assign {o} = {e};", f"    assign {o} = ~({e});", 1)
+    assert text != V.read_text()
+    (tmp_path / "bad.v").write_text(text)
+    (tmp_path / "tb.v").write_text(_testbench(False))
+    assert _run(["iverilog", "-g2012", "-o", "tb.vvp", "bad.v", "tb.v"], tmp_path).returncode == 0
+    out = _run(["vvp", "-n", "tb.vvp"], tmp_path).stdout
+    assert f"FAIL {s.name}" in out and "TB_DONE errors=0" not in out, out
+
+
+def test_specify_arcs_are_the_function_arcs():
+    text = V.read_text()
+    for n, s in cells.CELLS.items():
+        body = re.search(rf"^module {n} \(.*?^endmodule", text, re.M | re.S).group(0)
+        got = re.findall(r"^\s*\((\w+) ([+-]?)=> (\w+)\)", body, re.M)
+        want = [(i, {"positive_unate": "+", "negative_unate": "-", "non_unate": ""}[se], o)
+                for i, o, se in verilog.arcs(s)]
+        assert got == want, (n, got, want)
+        if s.kind == "logic":
+            assert want, f"{n}: a logic cell with no arc"
+
+
+def test_arc_senses():
+    from edgeslice.cells import Spec
+    s = Spec("t", None, "logic", ("A", "B", "C"), {"Y": "(A ^ B) & ~C", "Z": "A | 1'b0", "W": "1'b1"})
+    assert verilog.arcs(s) == [("A", "Y", "non_unate"), ("B", "Y", "non_unate"), ("C", "Y", "negative_unate"),
+                               ("A", "Z", "positive_unate")]
+
+
+def _liberty_arcs(text):
+    """{cell: [(related_pin, pin, timing_sense)]} from a Liberty file (timing groups only)."""
+    out = {}
+    for m in re.finditer(r"\bcell\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", text):
+        depth, i = 1, m.end()
+        while depth and i < len(text):
+            depth += {"{": 1, "}": -1}.get(text[i], 0)
+            i += 1
+        body = text[m.end():i]
+        arcs = []
+        # the timing groups of each output pin: related_pin and timing_sense
+        for pm in re.finditer(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", body):
+            d, j = 1, pm.end()
+            while d and j < len(body):
+                d += {"{": 1, "}": -1}.get(body[j], 0)
+                j += 1
+            pb = body[pm.end():j]
+            for rel, sense in re.findall(r"related_pin\s*:\s*\"?(\w+)\"?\s*;.*?timing_sense\s*:\s*\"?(\w+)\"?", pb, re.S):
+                arcs.append((rel, pm.group(1), sense))
+        out[m.group(1)] = arcs
+    return out
+
+
+def test_specify_arcs_equal_liberty_arcs():
+    libs = sorted((ROOT / "lib").glob("**/*.lib"))
+    if not libs:
+        pytest.skip("no Liberty view in lib/ yet")
+    for lib in libs:
+        arcs = _liberty_arcs(lib.read_text())
+        compared = 0
+        for n, s in cells.CELLS.items():
+            if n in arcs:
+                assert sorted(arcs[n]) == sorted(verilog.arcs(s)), (lib.name, n)
+                compared += bool(arcs[n])
+        assert compared, f"{lib.name}: no logic cell's timing arcs found"
+
+
+def test_blackbox_read_by_yosys(tmp_path):
+    for pp in (False, True):
+        j = tmp_path / f"bb{int(pp)}.json"
+        r = _run(["yosys", "-q", "-p", f"read_verilog {'-DUSE_POWER_PINS' if pp else ''} {BB}; write_json {j}"], tmp_path)
+        assert r.returncode == 0, r.stderr
+        mods = json.loads(j.read_text())["modules"]
+        assert set(mods) == set(cells.CELLS)
+        for n, m in mods.items():
+            # Yosys writes attribute values as binary strings
+            assert int(m["attributes"].get("blackbox", "0"), 2) == 1, n
+            want = verilog.ports(cells.CELLS[n]) if pp else [*cells.CELLS[n].outputs, *cells.CELLS[n].inputs]
+            assert list(m["ports"]) == want, (n, list(m["ports"]))
+
+
+def test_unknown_kind_is_refused():
+    from edgeslice.cells import Spec
+    with pytest.raises(ValueError, match="edgeslice/cells.py: cell t has kind 'flop'"):
+        verilog.check_spec(Spec("t", None, "flop"))
+
+
+def test_liberty_arc_reader():
+    lib = '''library (x) { cell ("c1") { pin ("A") { direction : input; }
+      pin ("Y") { direction : output; function : "!A";
+        timing () { related_pin : "A"; timing_sense : negative_unate; cell_rise (t) { values ("1"); } } } }
+      cell (c2) { pin (X) { timing () { related_pin : A; timing_sense : positive_unate; } } } }'''
+    assert _liberty_arcs(lib) == {"c1": [("A", "Y", "negative_unate")], "c2": [("A", "X", "positive_unate")]}
