@@ -2,13 +2,16 @@
 #   make        set up the venv, build every cell, regenerate the views, run the verification loop,
 #               print the per-cell table (build/report.md) and draw build/png/<cell>.png
 #   make test   the test suite (tests/), including the damage tests
+#   make lib    characterise every cell with ngspice at tt/ss/ff: lib/lib/*.lib and reports/vs_kit.md
 #   make place  OpenROAD placement check of the committed LEF (needs FLOW_HOME)
+#   make block  platform edgeslice12t (from ORFS sky130hd) + es_block routed, DRC, LVS, STA, simulation;
+#               summary and picture in reports/ (needs FLOW_HOME)
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed-$(shell cat requirements.txt pyproject.toml | cksum | cut -d' ' -f1)
 
-.PHONY: all setup build views check verify place test clean
+.PHONY: all setup build views check verify place block lib test clean
 all: check
 
 setup: $(STAMP)
@@ -30,6 +33,12 @@ check verify: setup views
 
 place: setup
 	$(PY) -m edgeslice place
+
+block: setup
+	$(PY) -m edgeslice block
+
+lib: setup
+	$(PY) -m edgeslice.characterisation
 
 test: setup
 	$(PY) -m pytest -q

@@ -1,0 +1,283 @@
+"""Liberty from our own characterisation (issue 4): the committed lib/lib/*.lib and reports/vs_kit.md
+equal a fresh characterisation byte for byte; OpenSTA reads each; the tables agree with a
+re-simulation off the grid (and a damaged copy is caught); the reduced model file gives the
+numbers of the kit's full .lib; the push-out search finds setup/hold of a hand-written flip-flop;
+bad input gives a one-line error naming the file."""
+import os
+import re
+import subprocess
+
+import pytest
+
+from edgeslice import cells, characterisation as ch, kitcompare, liberty as L, sequential as sq, spice, tools
+from edgeslice.tools import ToolError
+
+ROOT = ch.ROOT
+
+CASES = ROOT / "tests" / "cases"
+CORNERS = ("tt", "ss", "ff")
+LOGIC = [n for n, s in cells.CELLS.items() if s.kind in ch.LOGIC_KINDS]
+
+
+@pytest.fixture(scope="session")
+def char(tmp_path_factory):
+    """The whole library characterised once per session (parallel), written to a temp folder."""
+    d = tmp_path_factory.mktemp("char")
+    res, stats = ch.characterise(build=d)
+    libs = ch.write_libs(res, d / "lib")
+    report = kitcompare.write(d / "vs_kit.md", {c: ch.lib_path(c, d / "lib") for c in CORNERS})
+    return {"build": d, "results": res, "stats": stats, "libs": {c: ch.lib_path(c, d / "lib") for c in CORNERS},
+            "report": report}
+
+
+@pytest.fixture(scope="session")
+def offgrid(char):
+    return ch.resimulate_offgrid(char["libs"]["tt"], "tt", char["build"])
+
+
+# ------------------------------------------------------------------ committed views
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_liberty_equals_regenerated(char, corner):
+    committed = ch.lib_path(corner)
+    assert committed.exists(), f"{committed} missing: run `make lib`"
+    assert committed.read_bytes() == char["libs"][corner].read_bytes(), \
+        f"{committed.relative_to(ROOT)} differs from a fresh characterisation: run `make lib`"
+
+
+def test_committed_vs_kit_report_equals_regenerated(char):
+    committed = ROOT / "reports" / "vs_kit.md"
+    assert committed.read_bytes() == char["report"].read_bytes(), "reports/vs_kit.md is stale: run `make lib`"
+
+
+def test_no_machine_paths_or_dates_in_views():
+    for p in [*(ch.lib_path(c) for c in CORNERS), ROOT / "reports" / "vs_kit.md"]:
+        t = p.read_text()
+        assert str(ROOT) not in t and os.environ["PDK_ROOT"] not in t.replace("$PDK_ROOT", ""), p
+        assert not re.search(r"\b20\d\d-\d\d-\d\d\b", t), p
+
+
+def test_every_liberty_cell_and_only_those(char):
+    """logic, tie and decap cells have an entry; tap and fill (the kit lists neither) do not."""
+    for c in CORNERS:
+        names = L.cell_names(char["libs"][c].read_text())
+        assert names == [n for n, s in cells.CELLS.items() if s.kind in ch.LIB_KINDS]
+
+
+def test_tables_are_7x7_and_sane(char):
+    for c in CORNERS:
+        text = char["libs"][c].read_text()
+        for n in LOGIC:
+            cell = L.read_cell(char["libs"][c], n, text)
+            for o in cells.CELLS[n].outputs:
+                for i in cells.CELLS[n].inputs:
+                    t = L.timing_tables(cell, o, i)
+                    assert set(t) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}, (c, n)
+                    for q, tab in t.items():
+                        assert len(tab.index_1) == 7 and len(tab.index_2) == 7
+                        assert all(len(r) == 7 for r in tab.values)
+                        # more load, more delay and slower edges, in every row
+                        assert all(r[k + 1] > r[k] for r in tab.values for k in range(6)), (c, n, q)
+                    # max_capacitance is the last load; the output edge there is about max_transition
+                    pin = cell.sub("pin", o)[0]
+                    assert float(pin.attrs["max_capacitance"]) == pytest.approx(t["cell_rise"].index_2[-1])
+                    worst = max(t["rise_transition"].values[0][-1], t["fall_transition"].values[0][-1])
+                    assert 0.9 * ch.MAX_TRANSITION < worst <= 1.02 * ch.MAX_TRANSITION, (c, n, worst)
+            pins = {p.args[0]: p for p in cell.sub("pin")}
+            for i in cells.CELLS[n].inputs:
+                assert 0.0005 < float(pins[i].attrs["capacitance"]) < 0.05, (c, n, i)
+            assert len(cell.sub("leakage_power")) == 2 ** len(cells.CELLS[n].inputs)
+            assert {g.args[0] for g in cell.sub("pg_pin")} == {"VPWR", "VGND", "VPB", "VNB"}
+
+
+def test_corners_order_as_expected(char):
+    """ss slower than tt slower than ff, for every cell's delay at the same grid point."""
+    d = {}
+    for c in CORNERS:
+        text = char["libs"][c].read_text()
+        d[c] = {n: L.timing_tables(L.read_cell(char["libs"][c], n, text), *next(
+            (a.pin, a.related) for a in ch.arcs_for(cells.CELLS[n])))["cell_rise"].values[3][3] for n in LOGIC}
+    for n in LOGIC:
+        assert d["ss"][n] > d["tt"][n] > d["ff"][n], n
+
+
+# ------------------------------------------------------------------ OpenSTA
+def _sta(lib, tmp_path):
+    tcl = tmp_path / "sta.tcl"
+    tcl.write_text(f"""read_liberty {lib}
+read_verilog {CASES / 'liberty_chain.v'}
+link_design liberty_chain
+create_clock -name vclk -period 10
+set_input_delay 0 -clock vclk [get_ports in]
+set_output_delay 0 -clock vclk [get_ports out]
+set_input_transition 0.1 [get_ports in]
+set_load 0.01 [get_ports out]
+report_checks -digits 4
+report_power
+""")
+    tools.need("sta")
+    r = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    return r.stdout + r.stderr
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_reads_the_liberty_and_times_a_path(corner, tmp_path):
+    """OpenSTA (sta) reads the committed Liberty and times a path through the library's
+    combinational cells (tests/cases/liberty_chain.v).  Standalone OpenSTA has no LEF reader, so
+    lib/lef/ is not read here."""
+    out = _sta(ch.lib_path(corner), tmp_path)
+    assert "Error" not in out and "Warning" not in out, out[-2000:]
+    assert "slack (MET)" in out, out[-2000:]
+    used = set(re.findall(r"\((es12t_\w+)\)", out))
+    netlist_cells = set(re.findall(r"^\s*(es12t_\w+)\s", (CASES / "liberty_chain.v").read_text(), re.M))
+    assert netlist_cells - {"es12t_tiehi", "es12t_tielo"} <= used, (used, netlist_cells)
+    m = re.search(r"^\s*([0-9.]+)\s+data arrival time", out, re.M)
+    assert m and 0.1 < float(m.group(1)) < 5.0, out[-2000:]
+
+
+# ------------------------------------------------------------------ tables against re-simulation
+@pytest.mark.parametrize("name", LOGIC)
+def test_offgrid_resimulation_matches_interpolation(char, offgrid, name):
+    r = ch.compare_offgrid(char["libs"]["tt"].read_text(), offgrid)[name]
+    errs = ", ".join(f"{q} {e * 100:+.2f} %" for q, e in r["errors"].items())
+    print(f"{name} at slew {offgrid[name]['slew']} ns, load {offgrid[name]['load']} pF: {errs}")
+    assert set(r["errors"]) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    assert not r["bad"], f"{name}: table vs re-simulation beyond {ch.OFFGRID_TOL:.0%}: {errs}"
+
+
+def test_damaged_liberty_is_caught(char, offgrid, tmp_path):
+    """A copy with one cell's cell_rise halved fails the same check (and only for that cell)."""
+    victim = LOGIC[len(LOGIC) // 2]
+    text = char["libs"]["tt"].read_text()
+    blk = L.cell_block(text, victim)
+
+    def halve(m):
+        return m.group(1) + re.sub(r"-?\d+\.\d+", lambda v: f"{float(v.group(0)) / 2:.6f}", m.group(2)) + m.group(3)
+
+    bad_blk, n = re.subn(r'(cell_rise \("delay_template_7x7"\) \{.*?values\()(.*?)(\);)', halve, blk, flags=re.S)
+    assert n >= 1
+    bad = tmp_path / "damaged.lib"
+    bad.write_text(text.replace(blk, bad_blk))
+    r = ch.compare_offgrid(bad.read_text(), offgrid)
+    assert r[victim]["bad"] == ["cell_rise"], r[victim]
+    assert all(not v["bad"] for k, v in r.items() if k != victim)
+
+
+def test_reduced_models_equal_the_full_kit_lib(char, tmp_path):
+    """spice.model_file (the reduced file) gives the numbers of `.lib sky130.lib.spice tt`, for one
+    arc of es12t_inv_x1 at one point."""
+    spec = cells.CELLS["es12t_inv_x1"]
+    arc = ch.arcs_for(spec)[0]
+    rcx = ch.rcx_path(char["build"], spec.name)
+    reduced = spice.model_file("tt", tmp_path / "models")
+    full = tmp_path / "full.spice"
+    full.write_text(f'.lib "{tools.pdk() / "libs.tech" / "ngspice" / "sky130.lib.spice"}" tt\n')
+    got = {}
+    for tag, m in (("reduced", reduced), ("full", full)):
+        deck, _ = ch.arc_deck(spec, rcx, m, "tt", arc, [0.1], [0.02], tmp_path, points=[(0, 0)], name=tag)
+        got[tag] = ch.read_arc(ch.run_points(deck), deck, arc, [0.02], 1.8)[(0, 0)]
+    for q, v in got["full"].items():
+        assert got["reduced"][q] == pytest.approx(v, rel=1e-4, abs=1e-9), q
+
+
+# ------------------------------------------------------------------ units without simulation
+def test_arcs_from_functions():
+    from edgeslice.cells import Spec
+    inv = ch.arcs_for(Spec("x", None, "logic", ("A",), {"Y": "~A"}))
+    assert inv == [ch.Arc("A", "Y", "negative_unate", ())]
+    buf = ch.arcs_for(Spec("x", None, "logic", ("A",), {"X": "A"}))
+    assert buf[0].sense == "positive_unate"
+    nand = ch.arcs_for(Spec("x", None, "logic", ("A", "B"), {"Y": "~(A & B)"}))
+    assert [(a.related, a.side, a.sense, a.when) for a in nand] == [
+        ("A", (("B", 1),), "negative_unate", ""), ("B", (("A", 1),), "negative_unate", "")]
+    xor = ch.arcs_for(Spec("x", None, "logic", ("A", "B"), {"X": "A ^ B"}))
+    assert [(a.related, a.sense, a.when) for a in xor if a.related == "A"] == [
+        ("A", "positive_unate", "!B"), ("A", "negative_unate", "B")]
+    assert ch.arcs_for(Spec("x", None, "tie", (), {"HI": "1'b1"})) == []
+    assert ch.liberty_function("1'b1") == "1" and ch.liberty_function("~(A & B)") == "(!(A & B))"
+
+
+def test_tie_and_decap_entries():
+    from edgeslice.cells import Spec
+    tie = ch.CellResult("t", "tie", 1.0, "tt", {"": 0.001}, spec=Spec("t", None, "tie", (), {"LO": "1'b0"}))
+    g = ch.cell_group(tie).render()
+    assert 'function : "0";' in g and "timing" not in g and 'pg_pin ("VNB")' in g and "cell_leakage_power" in g
+    dec = ch.CellResult("d", "decap", 2.0, "tt", {"": 0.0}, spec=Spec("d", None, "decap"))
+    g = ch.cell_group(dec).render()
+    assert "pin (" not in g.replace("pg_pin (", "") and "area : 2.0000" in g
+
+
+def test_writer_is_deterministic_and_parses_back(char):
+    res = char["results"]["tt"]
+    a, b = ch.library_text("tt", res), ch.library_text("tt", res)
+    assert a == b
+    lib = L.parse(a, "ours")
+    assert lib.kind == "library" and [g.args[0] for g in lib.sub("cell")] == [r.name for r in res]
+
+
+def test_pushout_search_on_a_known_function():
+    """clock-to-Q = 0.1 (1 + 0.002 / (x - 0.05)) for x > 0.05, no capture below: the 10 % push-out
+    boundary is known in closed form."""
+    calls = []
+
+    def measure(xs):
+        calls.append(len(xs))
+        return [0.1 * (1 + 0.002 / (x - 0.05)) if x > 0.05 else None for x in xs]
+
+    r = sq.pushout_search(measure, -0.5, 1.0, 3.0, tol=1e-4)
+    ref = 0.1 * (1 + 0.002 / 2.95)
+    x = 0.05 + 0.002 / (1.1 * ref / 0.1 - 1)          # where clock-to-Q = 1.1 ref
+    assert r.ref == pytest.approx(ref)
+    assert x <= r.offset <= x + 1e-4 and r.lo < x
+    assert r.ctq <= 1.1 * r.ref and r.runs == len(calls) <= 6
+    with pytest.raises(ToolError, match="still fails"):
+        sq.pushout_search(measure, -0.5, 0.06, 3.0)
+
+
+def test_setup_and_hold_of_a_handwritten_flipflop(tmp_path):
+    """tests/cases/tg_dff.spice with the kit's tt models: the push-out search brackets the boundary
+    and the result passes, a little less fails."""
+    net = CASES / "tg_dff.spice"
+    models = spice.model_file("tt", tmp_path / "models")
+    pins = sq.SeqPins("CLK", "D", "Q")
+    for which in ("setup", "hold"):
+        r = sq.constraint(net, "tg_dff", pins, "tt", models, tmp_path, which, True)
+        assert 0.05 < r.ref < 0.5 and r.ctq <= 1.1 * r.ref and r.offset - r.lo <= 0.001, (which, r)
+        assert -0.2 < r.offset < 0.3 and r.runs <= 5, (which, r)
+        # confirm on both sides, 5 ps apart, in one more run
+        pulses = ([(sq.T_CLK - x, 4 * sq.TSTOP) for x in (r.offset, r.offset - 0.005)] if which == "setup"
+                  else [(5.0, sq.T_CLK + x) for x in (r.offset, r.offset - 0.005)])
+        deck = sq.ctq_deck(net, "tg_dff", pins, "tt", models, pulses, True, tmp_path / f"confirm_{which}.sp")
+        spice.run_deck(deck)
+        ok, worse = sq.read_ctq(deck, 2, True, 1.8)
+        assert ok is not None and ok <= 1.1 * r.ref
+        assert worse is None or worse > 1.1 * r.ref, (which, worse, r)
+
+
+# ------------------------------------------------------------------ bad input
+def test_netlist_without_subckt_names_the_file(tmp_path):
+    bad = tmp_path / "empty.rcx.spice"
+    bad.write_text("* nothing here\n")
+    with pytest.raises(ToolError, match=re.escape(str(bad)) + ".*no .subckt es12t_inv_x1"):
+        ch.prep_deck(cells.CELLS["es12t_inv_x1"], bad, bad, "tt", tmp_path)
+
+
+def test_netlist_missing_a_pin_names_the_file(tmp_path):
+    bad = tmp_path / "inv.rcx.spice"
+    bad.write_text(".subckt es12t_inv_x1 VGND VPWR VPB VNB A Z\n.ends\n")
+    with pytest.raises(ToolError, match=re.escape(str(bad)) + ".*no port Y"):
+        ch.prep_deck(cells.CELLS["es12t_inv_x1"], bad, bad, "tt", tmp_path)
+
+
+def test_missing_ngspice_is_one_line(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ToolError) as e:
+        ch.characterise(build=tmp_path)
+    assert "'magic' is not on PATH" in str(e.value) or "'ngspice' is not on PATH" in str(e.value)
+    assert "\n" not in str(e.value)
+
+
+def test_cli_error_is_one_line(tmp_path):
+    env = dict(os.environ, PATH=str(tmp_path) + ":" + os.path.dirname(os.sys.executable))
+    r = subprocess.run([os.sys.executable, "-m", "edgeslice.characterisation", "--out", str(tmp_path)],
+                       capture_output=True, text=True, cwd=ROOT, env=env)
+    assert r.returncode == 2 and r.stderr.count("\n") == 1 and "is not on PATH" in r.stderr, r.stderr
