@@ -11,7 +11,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed-$(shell cat requirements.txt pyproject.toml | cksum | cut -d' ' -f1)
 
-.PHONY: all setup build views check verify place block lib test clean
+.PHONY: all setup build views check verify datasheets place block lib test clean
 all: check
 
 setup: $(STAMP)
@@ -27,9 +27,14 @@ build: setup
 views: setup
 	$(PY) -m edgeslice views
 
-# the whole verification loop on every cell; one cell: $(PY) -m edgeslice verify es12t_inv_x1
-check verify: setup views
+# the whole verification loop on every cell (one cell: bin/edgeslice verify es12t_inv_x1), then the
+# Liberty (make lib) and the datasheets, which read the loop's results and the Liberty
+check: verify lib datasheets
+verify: setup views
 	$(PY) -m edgeslice verify
+
+datasheets: setup
+	$(PY) -m edgeslice datasheets
 
 place: setup
 	$(PY) -m edgeslice place

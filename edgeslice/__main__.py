@@ -1,4 +1,4 @@
-"""edgeslice command line: build | verify [CELL ...] | report | views | place | cells."""
+"""edgeslice command line: build | verify [CELL ...] | report | views | place | block | cells."""
 from __future__ import annotations
 
 import argparse
@@ -18,6 +18,12 @@ def main(argv=None) -> int:
     sub.add_parser("views", help="regenerate the committed views (lib/)")
     sub.add_parser("place", help="OpenROAD placement check of the committed LEF (one instance of every cell)")
     sub.add_parser("cells", help="list the cells")
+    sub.add_parser("datasheets", help="one page per cell in lib/datasheets/ (after verify and lib)")
+    b = sub.add_parser("block", help="platform edgeslice12t + es_block: route it with OpenROAD, DRC, LVS, STA, "
+                                     "simulation; summary and PNG in reports/")
+    b.add_argument("--verilog", help="block Verilog (default flow/designs/es_block/es_block.v)")
+    b.add_argument("--no-reports", action="store_true", help="leave reports/ alone (summary in build/block)")
+    b.add_argument("--no-orfs", action="store_true", help="skip the check of the platform under ORFS's Makefile")
     a = ap.parse_args(argv)
     try:
         from . import cells, library, loop, report, views
@@ -26,6 +32,10 @@ def main(argv=None) -> int:
         elif a.cmd == "build":
             for n, p in library.build_all().items():
                 print(f"{n}: {p.relative_to(library.ROOT)}")
+        elif a.cmd == "datasheets":
+            from . import datasheet
+            for p in datasheet.write():
+                print(p.relative_to(library.ROOT))
         elif a.cmd == "views":
             for p in views.write_all():
                 print(p.relative_to(library.ROOT))
@@ -37,6 +47,15 @@ def main(argv=None) -> int:
             if not r.ok:
                 for p in r.problems:
                     print(f"  {p}", file=sys.stderr)
+                return 1
+        elif a.cmd == "block":
+            from pathlib import Path
+            from . import flow
+            r = flow.block(reports=None if a.no_reports else flow.REPORTS,
+                           src=Path(a.verilog) if a.verilog else None, with_orfs=not a.no_orfs)
+            print(flow.summary(r))
+            if not r.ok:
+                print("edgeslice: es_block FAILED (see the summary above and build/block/)", file=sys.stderr)
                 return 1
         elif a.cmd == "verify":
             for n in a.cells:

@@ -1,0 +1,23 @@
+# es12t_decap_x4
+
+Decoupling capacitor, 4 sites, 1 finger pair.
+
+**Size:** 4 sites, 1.84 x 4.08 um, 7.507 um^2 (SITE es12t).
+
+![layout](img/es12t_decap_x4.png)
+
+| pin | direction | use | capacitance (tt, fF) |
+|---|---|---|---|
+| VPWR | inout | power | - |
+| VGND | inout | ground | - |
+| VPB | inout | nwell | - |
+| VNB | inout | substrate | - |
+
+Checked on the extracted R+C netlist by the verification loop:
+
+- ss: C=11.5 fF (>= 6.4), leakage 0.0208 fA
+- tt: C=12.1 fF (>= 6.4), leakage 0.0364 fA
+
+Nearest sky130_fd_sc_hd cell: sky130_fd_sc_hd__decap_4 (different row height; not interchangeable).
+
+Verification: DRC in context (Magic drc(full), KLayout sky130A_mr.drc), LVS against `schematics/es12t_decap_x4.cdl`; see `make` for the per-cell table.

@@ -1,0 +1,23 @@
+# es12t_decap_x8
+
+Decoupling capacitor, 8 sites, 3 finger pairs.
+
+**Size:** 8 sites, 3.68 x 4.08 um, 15.014 um^2 (SITE es12t).
+
+![layout](img/es12t_decap_x8.png)
+
+| pin | direction | use | capacitance (tt, fF) |
+|---|---|---|---|
+| VPWR | inout | power | - |
+| VGND | inout | ground | - |
+| VPB | inout | nwell | - |
+| VNB | inout | substrate | - |
+
+Checked on the extracted R+C netlist by the verification loop:
+
+- ss: C=33.2 fF (>= 19.2), leakage 0.626 fA
+- tt: C=34.9 fF (>= 19.2), leakage 0.679 fA
+
+Nearest sky130_fd_sc_hd cell: sky130_fd_sc_hd__decap_8 (different row height; not interchangeable).
+
+Verification: DRC in context (Magic drc(full), KLayout sky130A_mr.drc), LVS against `schematics/es12t_decap_x8.cdl`; see `make` for the per-cell table.

@@ -1,0 +1,23 @@
+# es12t_fill_x1
+
+Filler, 1 site.
+
+**Size:** 1 sites, 0.46 x 4.08 um, 1.877 um^2 (SITE es12t).
+
+![layout](img/es12t_fill_x1.png)
+
+| pin | direction | use | capacitance (tt, fF) |
+|---|---|---|---|
+| VPWR | inout | power | - |
+| VGND | inout | ground | - |
+| VPB | inout | nwell | - |
+| VNB | inout | substrate | - |
+
+Checked on the extracted R+C netlist by the verification loop:
+
+- ss: I(VPWR)=0.00e+00 A < 1e-09 A
+- tt: I(VPWR)=0.00e+00 A < 1e-09 A
+
+Nearest sky130_fd_sc_hd cell: sky130_fd_sc_hd__fill_1 (different row height; not interchangeable).
+
+Verification: DRC in context (Magic drc(full), KLayout sky130A_mr.drc), LVS against `schematics/es12t_fill_x1.cdl`; see `make` for the per-cell table.

@@ -1,0 +1,26 @@
+# es12t_tiehi
+
+Tie-high: HI driven by a pfet, no gate on a rail.
+
+**Function:** `HI = 1'b1`
+
+**Size:** 3 sites, 1.38 x 4.08 um, 5.630 um^2 (SITE es12t).
+
+![layout](img/es12t_tiehi.png)
+
+| pin | direction | use | capacitance (tt, fF) |
+|---|---|---|---|
+| HI | output | signal | - |
+| VPWR | inout | power | - |
+| VGND | inout | ground | - |
+| VPB | inout | nwell | - |
+| VNB | inout | substrate | - |
+
+Checked on the extracted R+C netlist by the verification loop:
+
+- ss: HI=1.535 V at 20 uA (drop 65 mV, limit 100); unloaded 1.600 V
+- tt: HI=1.756 V at 20 uA (drop 44 mV, limit 100); unloaded 1.800 V
+
+Nearest sky130_fd_sc_hd cell: sky130_fd_sc_hd__conb_1 (different row height; not interchangeable).
+
+Verification: DRC in context (Magic drc(full), KLayout sky130A_mr.drc), LVS against `schematics/es12t_tiehi.cdl`; see `make` for the per-cell table.
