@@ -359,3 +359,65 @@ def gate_area(netlist: Path) -> float:
     for m in re.finditer(r"sky130_fd_pr__[np]fet_01v8\b.*?\bw=([0-9.]+).*?\bl=([0-9.]+)", netlist.read_text()):
         a += float(m.group(1)) * float(m.group(2))
     return a
+
+
+def simulate_sequential(rcx: Path, cell: str, seq: dict, corner: str, workdir: Path, cycles: int = 24,
+                        seed: int = 1, load_ff: float = 10.0) -> SimResult:
+    """Latches and flip-flops on the extracted R+C netlist: a clock of period 4 ns (high in the
+    first half), D changing twice per cycle at legal times from a seeded random sequence, Q sampled
+    just before every clock edge and compared with the reference behaviour:
+      latch (enable active at level `active`): transparent half -> Q = D set in that half;
+                                               opaque half -> Q = D held at the closing edge;
+      ff (rising edge):                         Q = D at the last rising edge."""
+    import random
+    from . import spice
+    section, temp, vdd = spice.CORNERS[corner]
+    workdir.mkdir(parents=True, exist_ok=True)
+    models = spice.model_file(corner, workdir.parent / "models")
+    ports = spice.subckt_ports(rcx, cell)
+    T, e = 4.0, 0.06                      # ns
+    rnd = random.Random(seed)
+    d1 = [rnd.randint(0, 1) for _ in range(cycles)]      # set at k T + 0.5, before the opening edge
+    d2 = [rnd.randint(0, 1) for _ in range(cycles)]      # set at k T + 1.5
+    clk = seq["clock"]
+    # clock active from k T + 1.0 to k T + 3.0 (a flip-flop captures d1 at k T + 1.0); an
+    # active-low latch gets the inverted waveform
+    active_high = seq.get("active", 1) == 1
+    pts_c, pts_d = [], [(0.0, d2[-1])]
+    level = lambda hi: (1 if hi else 0) if active_high or seq["type"] == "ff" else (0 if hi else 1)
+    pts_c.append((0.0, level(False)))
+    for k in range(cycles):
+        t = k * T
+        pts_c += [(t + 1.0, level(False)), (t + 1.0 + e, level(True)), (t + 3.0, level(True)), (t + 3.0 + e, level(False))]
+        prev = d2[k - 1] if k else d2[-1]
+        pts_d += [(t + 0.5, prev), (t + 0.5 + e, d1[k]), (t + 1.5, d1[k]), (t + 1.5 + e, d2[k])]
+    pwl = lambda pts: " ".join(f"{round(t * 1e6)}e-15 {v * vdd}" for t, v in pts)
+    conn = {"VPB": "VPWR", "VNB": "VGND"}
+    lines = [f"* {cell} sequential function at {corner}", f'.include "{models.resolve()}"', f'.include "{rcx.resolve()}"',
+             f".temp {temp}", ".option method=gear", f"Vpwr VPWR 0 {vdd}", "Vgnd VGND 0 0",
+             f"V{clk} {clk} 0 PWL({pwl(pts_c)})", f"V{seq['d']} {seq['d']} 0 PWL({pwl(pts_d)})",
+             "Xdut " + " ".join(conn.get(p, p) for p in ports) + f" {cell}", f"Cq {seq['q']} 0 {load_ff}f",
+             f".tran 2p {cycles * T}n", f".save v({seq['q']})"]
+    want = []
+    for k in range(cycles):
+        t = k * T
+        # samples just before the closing edge (t + 2.9) and just before the next opening edge
+        # (t + 4.9): a flip-flop shows d1 (captured at t + 1.0) at both; a latch shows d2 (passed
+        # while transparent) at both, though D changes again at t + 4.5 while it is opaque
+        v = d1[k] if seq["type"] == "ff" else d2[k]
+        want += [(t + 2.9, v)] + ([(t + 4.9, v)] if k + 1 < cycles else [])
+    want = [(t, v) for t, v in want if t is not None]
+    for i, (t, _) in enumerate(want):
+        lines.append(f".meas tran q{i} FIND v({seq['q']}) AT={t:.3f}n")
+    lines.append(".end")
+    deck = workdir / f"{cell}_{corner}_seq.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    vals = spice.run_deck(deck)
+    bad = []
+    for i, (t, v) in enumerate(want):
+        q = vals.get(f"q{i}")
+        if q is None or abs(q - v * vdd) > 0.1 * vdd:
+            bad.append(f"Q@{t:.1f}ns={q if q is None else round(q, 3)} want {v}")
+    if bad:
+        return SimResult(False, corner, f"{len(bad)}/{len(want)} samples wrong: " + "; ".join(bad[:3]))
+    return SimResult(True, corner, f"{len(want)} samples over {cycles} clock cycles ok")

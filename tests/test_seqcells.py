@@ -1,0 +1,91 @@
+"""Sequential cells from the column generator (release 0.1 set, issue 5, in progress): each passes
+DRC in context with both decks, LVS against its hand-written schematic, and a seeded random
+clocked sequence on its extracted R+C netlist at tt and ss; the generator reports what it cannot
+route instead of drawing something wrong."""
+import gdstk
+import pytest
+
+from edgeslice import cellgen, cells, library, seqcells, verification as v
+from edgeslice.cellgen import C, G, Cn
+
+SCHEM = library.ROOT / "schematics"
+SEQ = {"es12t_latp_x1": dict(type="latch", clock="GATE", d="D", q="Q", active=1),
+       "es12t_latn_x1": dict(type="latch", clock="GATE_N", d="D", q="Q", active=0),
+       "es12t_tgff_x1": dict(type="ff", clock="CLK", d="D", q="Q")}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = {}
+    tapc = cells.build("es12t_tap")
+    for n, f in seqcells.SEQ_CELLS.items():
+        d = tmp_path_factory.mktemp(n)
+        c = f()
+        library.write_context(c, tapc, d / "ctx.gds")
+        lib = gdstk.Library("x", unit=1e-6, precision=1e-9)
+        lib.add(c)
+        lib.write_gds(d / "c.gds")
+        out[n] = (d, v.extract(d / "c.gds", n, d / "ext"))
+    return out
+
+
+@pytest.mark.parametrize("name", list(seqcells.SEQ_CELLS))
+def test_drc_in_context(built, name):
+    d, _ = built[name]
+    m = v.magic_drc(d / "ctx.gds", f"{name}__ctx", d)
+    k = v.klayout_drc(d / "ctx.gds", f"{name}__ctx", d)
+    assert m.count == 0, m.rules
+    assert k.count == 0, k.rules
+
+
+@pytest.mark.parametrize("name", list(seqcells.SEQ_CELLS))
+def test_lvs(built, name):
+    d, ext = built[name]
+    r = v.lvs(ext["lvs"], SCHEM / f"{name}.cdl", name, d / "lvs")
+    assert r.match, r.why
+
+
+@pytest.mark.parametrize("name", list(seqcells.SEQ_CELLS))
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_clocked_function_on_extracted_netlist(built, name, corner):
+    d, ext = built[name]
+    r = v.simulate_sequential(ext["rcx"], name, SEQ[name], corner, d / f"sim_{corner}")
+    assert r.ok, r.detail
+
+
+def test_d_and_clock_swapped_on_a_latch_is_caught(built, tmp_path):
+    """The layout's D and GATE pins swapped (labels exchanged on a copy): LVS and the clocked
+    simulation both fail."""
+    c = seqcells.latch(1)
+    for lab in c.labels:
+        lab.text = {"D": "GATE", "GATE": "D"}.get(lab.text, lab.text)
+    lib = gdstk.Library("x", unit=1e-6, precision=1e-9)
+    lib.add(c)
+    lib.write_gds(tmp_path / "sw.gds")
+    ext = v.extract(tmp_path / "sw.gds", "es12t_latp_x1", tmp_path / "ext")
+    assert not v.lvs(ext["lvs"], SCHEM / "es12t_latp_x1.cdl", "es12t_latp_x1", tmp_path / "lvs").match
+    assert not v.simulate_sequential(ext["rcx"], "es12t_latp_x1", SEQ["es12t_latp_x1"], "tt", tmp_path / "sim").ok
+
+
+def test_master_to_slave_cut_is_caught(tmp_path):
+    """tgff with the master output m1b not reaching the slave transmission gate: the generator
+    is given the netlist with the slave input renamed, and the clocked simulation fails."""
+    from edgeslice.primitives import R
+    cols = [C("ckn"), G("CLK"), Cn("VGND", "VPWR"), G("D"), C("db"), G("ckn", "ckp"), C("m1"), G("m1b"),
+            G("ckp", "ckn"), Cn("VGND", "VPWR"), G("ckn"), C("ckp"), cellgen.BREAK,
+            C("sb"), G("s"), Cn("VGND", "VPWR"), G("m1"), C("m1b"), cellgen.BREAK, C("cut"), G("ckp", "ckn"), C("s"),
+            G("sb"), G("ckn", "ckp"), Cn("VGND", "VPWR"), G("sb"), C("Q")]
+    c = cellgen.draw("es12t_tgff_x1", cols, R.device.seq_nfet_w, R.device.seq_pfet_w,
+                     {"D": "input", "CLK": "input", "Q": "output"})
+    lib = gdstk.Library("x", unit=1e-6, precision=1e-9)
+    lib.add(c)
+    lib.write_gds(tmp_path / "cut.gds")
+    ext = v.extract(tmp_path / "cut.gds", "es12t_tgff_x1", tmp_path / "ext")
+    assert not v.lvs(ext["lvs"], SCHEM / "es12t_tgff_x1.cdl", "es12t_tgff_x1", tmp_path / "lvs").match
+    assert not v.simulate_sequential(ext["rcx"], "es12t_tgff_x1", SEQ["es12t_tgff_x1"], "tt", tmp_path / "sim").ok
+
+
+def test_unroutable_description_is_a_clear_error():
+    """Two split gates side by side need the same pad rows: refused with the columns named."""
+    with pytest.raises(cellgen.RouteError, match="gate columns"):
+        cellgen.plan([C("a"), G("x", "y"), G("y", "x"), C("b")], 0.64, 1.2)
