@@ -1,0 +1,85 @@
+// es_block: a small block that uses every edgeslice_12t cell at least once (edgeslice/flow.py).
+// Structural: instances of the library cells only, no synthesis.  Taps are added by the flow
+// (tapcell); one of each fill and decap cell is placed as a cell, and the flow fills the
+// remaining sites with them.
+//
+// Sequential cells join by a small change: edgeslice/flow.py defines ES12T_HAVE_<CELL> for every
+// cell in edgeslice.cells.CELLS, and each `ifdef below adds that cell (and a clock, if any).
+//
+// Function (checked by es_block_tb.v on the routed netlist).  Four slices; slice k reads
+// a[4k+3:4k] and drives y[4m+3:4m] with m = (k+1) mod 4 (so wires cross the block):
+//   bit 0: ~a     inv_x1
+//   bit 1:  a     inv_x2 -> inv_x4
+//   bit 2:  a     clkbuf_x2 -> clkbuf_x4
+//   bit 3: ~a     inv_x1 -> clkbuf_x8
+//   hi = 1, lo = 0                                   tiehi, tielo
+// The sequential cells take their D from slice 0's outputs (so their data arrives through
+// logic, after the clock tree):
+//   q_lat_p =  a[1] while g = 1, holds while g = 0   (latp, D = y[5], when present)
+//   q_lat_n =  a[2] while g = 0, holds while g = 1   (latn, D = y[6], when present)
+//   q_ff    = ~a[3] at the rising edge of clk        (tgff, D = y[7], when present)
+`default_nettype none
+`ifdef ES12T_HAVE_ES12T_LATP_X1
+`define ES_BLOCK_GATE
+`endif
+`ifdef ES12T_HAVE_ES12T_LATN_X1
+`define ES_BLOCK_GATE
+`endif
+
+module es_slice (
+    input  wire [3:0] a,
+    output wire [3:0] y
+);
+    wire n1, n2, n3;
+    es12t_inv_x1    u_inv1   (.A(a[0]), .Y(y[0]));
+    es12t_inv_x2    u_inv2   (.A(a[1]), .Y(n1));
+    es12t_inv_x4    u_inv4   (.A(n1),   .Y(y[1]));
+    es12t_clkbuf_x2 u_cbuf2  (.A(a[2]), .X(n2));
+    es12t_clkbuf_x4 u_cbuf4  (.A(n2),   .X(y[2]));
+    es12t_inv_x1    u_inv1b  (.A(a[3]), .Y(n3));
+    es12t_clkbuf_x8 u_cbuf8  (.A(n3),   .X(y[3]));
+endmodule
+
+module es_block (
+    input  wire [15:0] a,
+`ifdef ES_BLOCK_GATE
+    input  wire g,
+`endif
+`ifdef ES12T_HAVE_ES12T_LATP_X1
+    output wire q_lat_p,
+`endif
+`ifdef ES12T_HAVE_ES12T_LATN_X1
+    output wire q_lat_n,
+`endif
+`ifdef ES12T_HAVE_ES12T_TGFF_X1
+    input  wire clk,
+    output wire q_ff,
+`endif
+    output wire [15:0] y,
+    output wire hi,
+    output wire lo
+);
+    es_slice        u_s0     (.a(a[3:0]),   .y(y[7:4]));
+    es_slice        u_s1     (.a(a[7:4]),   .y(y[11:8]));
+    es_slice        u_s2     (.a(a[11:8]),  .y(y[15:12]));
+    es_slice        u_s3     (.a(a[15:12]), .y(y[3:0]));
+    es12t_tiehi     u_tiehi  (.HI(hi));
+    es12t_tielo     u_tielo  (.LO(lo));
+
+`ifdef ES12T_HAVE_ES12T_LATP_X1
+    es12t_latp_x1   u_latp   (.D(y[5]), .GATE(g), .Q(q_lat_p));
+`endif
+`ifdef ES12T_HAVE_ES12T_LATN_X1
+    es12t_latn_x1   u_latn   (.D(y[6]), .GATE_N(g), .Q(q_lat_n));
+`endif
+`ifdef ES12T_HAVE_ES12T_TGFF_X1
+    es12t_tgff_x1   u_tgff   (.D(y[7]), .CLK(clk), .Q(q_ff));
+`endif
+
+    // physical-only cells: one of each
+    es12t_fill_x1   u_fill1  ();
+    es12t_fill_x2   u_fill2  ();
+    es12t_fill_x4   u_fill4  ();
+    es12t_decap_x4  u_decap4 ();
+    es12t_decap_x8  u_decap8 ();
+endmodule

@@ -1,0 +1,131 @@
+// Testbench of es_block (edgeslice/flow.py runs it with Icarus on the routed netlist and the
+// library's Verilog models, with the same ES12T_HAVE_<CELL> defines as the block; with ES_TB_POWER
+// the netlist written with power pins, under the models' USE_POWER_PINS).
+// Prints one "TB_FAIL ..." line per wrong output and "TB_DONE checks=<n> errors=<n>" at the end.
+`timescale 1ns / 1ps
+`default_nettype none
+`ifdef ES12T_HAVE_ES12T_LATP_X1
+`define ES_BLOCK_GATE
+`endif
+`ifdef ES12T_HAVE_ES12T_LATN_X1
+`define ES_BLOCK_GATE
+`endif
+module es_block_tb;
+    reg  [15:0] a;
+    wire [15:0] y;
+    wire hi, lo;
+    integer i, k, m, checks, errors;
+`ifdef ES_TB_POWER
+    // the netlist written with power pins: the cell models (USE_POWER_PINS) give x unpowered
+    supply1 vdd;
+    supply0 vss;
+`endif
+`ifdef ES_BLOCK_GATE
+    reg g;
+`endif
+`ifdef ES12T_HAVE_ES12T_LATP_X1
+    wire q_lat_p;
+`endif
+`ifdef ES12T_HAVE_ES12T_LATN_X1
+    wire q_lat_n;
+`endif
+`ifdef ES12T_HAVE_ES12T_TGFF_X1
+    reg clk;
+    wire q_ff;
+`endif
+
+    es_block dut (
+        .a(a), .y(y), .hi(hi), .lo(lo)
+`ifdef ES_TB_POWER
+        , .VDD(vdd), .VSS(vss)
+`endif
+`ifdef ES_BLOCK_GATE
+        , .g(g)
+`endif
+`ifdef ES12T_HAVE_ES12T_LATP_X1
+        , .q_lat_p(q_lat_p)
+`endif
+`ifdef ES12T_HAVE_ES12T_LATN_X1
+        , .q_lat_n(q_lat_n)
+`endif
+`ifdef ES12T_HAVE_ES12T_TGFF_X1
+        , .clk(clk), .q_ff(q_ff)
+`endif
+    );
+
+    task check(input [255:0] what, input got, input want);
+        begin
+            checks = checks + 1;
+            if (got !== want) begin
+                errors = errors + 1;
+                $display("TB_FAIL %0s (k=%0d) a=%h got=%b want=%b at %0t", what, k, a, got, want, $time);
+            end
+        end
+    endtask
+
+    initial begin
+        checks = 0; errors = 0;
+`ifdef ES_BLOCK_GATE
+        g = 1'b1;
+`endif
+`ifdef ES12T_HAVE_ES12T_TGFF_X1
+        clk = 1'b0;
+`endif
+        // combinational part: every state of each slice's four inputs, all slices at once,
+        // then walking ones and zeros across the 16 inputs
+        for (i = 0; i < 16 + 32; i = i + 1) begin
+            if (i < 16) a = {4{i[3:0]}};
+            else if (i < 32) a = 16'h1 << (i - 16);
+            else a = ~(16'h1 << (i - 32));
+            #5;
+            for (k = 0; k < 4; k = k + 1) begin
+                m = (k + 1) % 4;
+                check("y[4m+0] = ~a[4k+0]", y[4*m+0], ~a[4*k+0]);
+                check("y[4m+1] =  a[4k+1]", y[4*m+1],  a[4*k+1]);
+                check("y[4m+2] =  a[4k+2]", y[4*m+2],  a[4*k+2]);
+                check("y[4m+3] = ~a[4k+3]", y[4*m+3], ~a[4*k+3]);
+            end
+            check("hi", hi, 1'b1);
+            check("lo", lo, 1'b0);
+        end
+`ifdef ES_BLOCK_GATE
+        // latches: latp (D = a[1] through slice 0) transparent while g = 1, latn (D = a[2])
+        // while g = 0; each holds otherwise
+        for (i = 0; i < 8; i = i + 1) begin
+            g = 1'b1; a = {12'b0, 1'b0, i[1], i[0], 1'b0}; #5;
+`ifdef ES12T_HAVE_ES12T_LATP_X1
+            check("q_lat_p transparent", q_lat_p, a[1]);
+`endif
+            g = 1'b0; #5;
+            a[1] = ~a[1]; #5;
+`ifdef ES12T_HAVE_ES12T_LATP_X1
+            check("q_lat_p holds", q_lat_p, ~a[1]);
+`endif
+            a[2] = i[2]; #5;
+`ifdef ES12T_HAVE_ES12T_LATN_X1
+            check("q_lat_n transparent", q_lat_n, a[2]);
+`endif
+            g = 1'b1; #5;
+            a[2] = ~a[2]; #5;
+`ifdef ES12T_HAVE_ES12T_LATN_X1
+            check("q_lat_n holds", q_lat_n, ~a[2]);
+`endif
+        end
+`endif
+`ifdef ES12T_HAVE_ES12T_TGFF_X1
+        // flip-flop (D = ~a[3] through slice 0): q_ff takes it at the rising edge of clk and
+        // holds between edges
+        for (i = 0; i < 8; i = i + 1) begin
+            a[3] = i[0] ^ i[1]; #5;
+            clk = 1'b1; #5;
+            check("q_ff after rising edge", q_ff, ~a[3]);
+            a[3] = ~a[3]; #5;
+            check("q_ff holds (clk high)", q_ff, a[3]);
+            clk = 1'b0; #5;
+            check("q_ff holds (clk low)", q_ff, a[3]);
+        end
+`endif
+        $display("TB_DONE checks=%0d errors=%0d", checks, errors);
+        $finish;
+    end
+endmodule
