@@ -50,3 +50,9 @@ test: setup
 
 clean:
 	rm -rf build
+
+# the flip-flop bench of issue 5: es12t_tgff_x1 / latp_x1 / latn_x1 against the kit's dfxtp_1 / dlxtp_1 /
+# dlxtn_1 (extracted from the kit GDS at run time) at tt and ss: reports/flipflops.md and flipflops_energy.png
+.PHONY: ffbench
+ffbench: setup
+	$(PY) -m edgeslice.ffbench

@@ -11,10 +11,21 @@ from typing import Callable
 
 import gdstk
 
+from . import seqcells
 from .primitives import R, snap, rect, pin, fet, poly_contact, li_strap, tap
 from .template import new_cell, SW, H, GAP_Y, NDIFF_Y0, NW_Y0, rail_y, Row
 
-PAD_X = snap(SW / 2)          # input poly contact on the first li1 track (site 0 centre)
+PAD_X = R.template.edge_pad_x    # input poly contact in site 0 (see _edge_pad)
+PIN_X = snap(R.template.pin_x_offset)
+
+
+def _edge_pad_extras(c, y: float):
+    """Complete the poly contact at PAD_X: li1 widened left over the li1 track (the pin grid) and
+    npc run out to the cell edge, so a Y-mirrored neighbour's npc merges with it (npc.2).
+    Returns the li1 box of the pad."""
+    h, e, hw = R.licon.size / 2, R.li1.enc_licon_dir, R.li1.width / 2
+    rect(c, "npc", 0, y - h - R.licon.npc_enc, PAD_X, y + h + R.licon.npc_enc)
+    return rect(c, "li1", min(PIN_X - hw, PAD_X - h), y - h - e, PAD_X + h, y + h + e)
 
 
 def _sites_for(last_x: float) -> int:
@@ -99,7 +110,7 @@ def inverter_chain(name: str, stages: list[Stage], inp: str, out: str) -> gdstk.
     for i, st in enumerate(stages):
         pad = _draw_stage(c, st, pads[i])
         if i == 0:
-            pin(c, inp, "li1", *pad)
+            pin(c, inp, "li1", *_edge_pad_extras(c, GAP_Y))
         if i > 0:
             _stage_output(c, stages[i - 1], reach_x=pads[i])
     box = _stage_output(c, stages[-1])
@@ -137,6 +148,7 @@ def tie(level: int) -> gdstk.Cell:
     row = new_cell(name, _sites_for(st.x_end))
     c = row.cell
     _draw_stage(c, st, PAD_X)
+    _edge_pad_extras(c, GAP_Y)
     x = st.drains[0]
     hw, e = R.li1.width / 2, R.li1.enc_licon_dir
     diode, drive = (st.n, st.p) if level else (st.p, st.n)
@@ -236,14 +248,44 @@ def tapcell() -> gdstk.Cell:
 @dataclass(frozen=True)
 class Spec:
     """What the rest of the package knows about a cell.  kind: logic (simulated against its
-    function), tap, tie, fill, decap.  outputs: pin -> Verilog expression over the inputs
-    (operators ~ & | ^ and parentheses; 1'b0 / 1'b1 constants)."""
+    function), tap, tie, fill, decap, latch, ff.  outputs: pin -> Verilog expression over the
+    inputs (operators ~ & | ^ and parentheses; 1'b0 / 1'b1 constants); for latch and ff cells the
+    expression is "IQ", the stored state, and `seq` says how it is stored:
+      latch: {"type": "latch", "clock": enable pin, "active": 1 (transparent high) | 0, "d", "q"}
+      ff:    {"type": "ff", "clock": clock pin, "edge": "rising", "d", "q"}
+    Timing arcs of sequential cells come from seq_arcs(), one list for Liberty and Verilog."""
     name: str
     build: Callable[[], gdstk.Cell]
     kind: str
     inputs: tuple = ()
     outputs: dict = field(default_factory=dict)
     doc: str = ""
+    seq: dict | None = None
+
+
+SEQ_KINDS = ("latch", "ff")
+
+
+def seq_arcs(spec: "Spec") -> list[dict]:
+    """The timing arcs of a latch or flip-flop, shared by the Liberty writer and the Verilog
+    specify blocks.  kind: edge (clock edge to Q), comb (D to Q while a latch is transparent),
+    setup / hold (D against the capturing edge), min_pulse_width (clock level)."""
+    s = spec.seq
+    clk, d, q = s["clock"], s["d"], s["q"]
+    if s["type"] == "ff":
+        edge = s.get("edge", "rising")
+        return [dict(kind="edge", related=clk, pin=q, edge=edge),
+                dict(kind="setup", related=clk, pin=d, edge=edge),
+                dict(kind="hold", related=clk, pin=d, edge=edge),
+                dict(kind="min_pulse_width", pin=clk, level="high"),
+                dict(kind="min_pulse_width", pin=clk, level="low")]
+    opening = "rising" if s["active"] == 1 else "falling"
+    closing = "falling" if s["active"] == 1 else "rising"
+    return [dict(kind="edge", related=clk, pin=q, edge=opening),
+            dict(kind="comb", related=d, pin=q, sense="positive_unate"),
+            dict(kind="setup", related=clk, pin=d, edge=closing),
+            dict(kind="hold", related=clk, pin=d, edge=closing),
+            dict(kind="min_pulse_width", pin=clk, level="high" if s["active"] == 1 else "low")]
 
 
 def _specs(*specs):
@@ -260,6 +302,15 @@ CELLS = _specs(
     Spec("es12t_tiehi", lambda: tie(1), "tie", (), {"HI": "1'b1"}, "tie-high: HI driven by a pfet, no gate on a rail"),
     Spec("es12t_tielo", lambda: tie(0), "tie", (), {"LO": "1'b0"}, "tie-low: LO driven by an nfet, no gate on a rail"),
     Spec("es12t_tap", tapcell, "tap", doc="well and substrate ties (VPB to VPWR, VNB to VGND)"),
+    Spec("es12t_latp_x1", lambda: seqcells.latch(1), "latch", ("D", "GATE"), {"Q": "IQ"},
+         "transmission-gate D latch, transparent while GATE is high",
+         {"type": "latch", "clock": "GATE", "active": 1, "d": "D", "q": "Q"}),
+    Spec("es12t_latn_x1", lambda: seqcells.latch(0), "latch", ("D", "GATE_N"), {"Q": "IQ"},
+         "transmission-gate D latch, transparent while GATE_N is low",
+         {"type": "latch", "clock": "GATE_N", "active": 0, "d": "D", "q": "Q"}),
+    Spec("es12t_tgff_x1", seqcells.tgff, "ff", ("CLK", "D"), {"Q": "IQ"},
+         "transmission-gate master-slave D flip-flop, rising edge",
+         {"type": "ff", "clock": "CLK", "edge": "rising", "d": "D", "q": "Q"}),
     Spec("es12t_fill_x1", lambda: fill(1), "fill", doc="filler, 1 site"),
     Spec("es12t_fill_x2", lambda: fill(2), "fill", doc="filler, 2 sites"),
     Spec("es12t_fill_x4", lambda: fill(4), "fill", doc="filler, 4 sites"),

@@ -13,13 +13,20 @@ What is characterised, per Spec.kind of cells.CELLS (new cells are picked up aut
   tie    leakage and pg pins; outputs with function "1" / "0", no arcs.
   decap  area, leakage and pg pins (the kit lists its decap cells so).
   tap, fill  no Liberty entry: the kit's Liberty lists neither tapvpwrvgnd nor fill cells.
-  ff, latch, icg  (none yet): sequential.py holds the push-out search and the arc API they will use.
+  ff, latch  (edgeslice/sequential.py) the arcs of cells.seq_arcs(): clock-edge-to-Q tables on the
+         7 x 7 grid of clock slew x load (and a latch's D -> Q arc while transparent, as a
+         combinational arc); setup and hold against the capturing (ff) / closing (latch) edge on a
+         3 x 3 grid of clock slew x data slew, rising and falling data; minimum pulse width per
+         clock slew; clock pin internal energy per clock slew, D pin energy, input capacitances,
+         leakage per (clock, D, Q) state.
 
 How the run count stays low: one ngspice deck per (cell, corner) for calibration + leakage
 ("prep"), and one per (cell, corner, arc) holding all 49 grid points as independent instances,
 each with its own supply source (so its energy can be integrated) and its own input ramp; one
 transient measures both input edges.  Decks run in parallel over tools.cores(), each ngspice
-single-threaded (spice.run_deck writes the .spiceinit).
+single-threaded (spice.run_deck writes the .spiceinit).  Sequential cells: one deck per (cell,
+corner) for the clock-to-Q tables (49 transients, alter-driven), and the constraint searches in
+lock step (sequential.run_plans: one deck per (cell, corner) per round), run beside the tables.
 """
 from __future__ import annotations
 
@@ -27,12 +34,13 @@ import itertools
 import math
 import re
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells as _cells, library, spice, tools
+from . import cells as _cells, library, sequential as seq, spice, tools
 from .liberty import Group, num, table
 from .tools import ToolError
 
@@ -75,16 +83,22 @@ WINDOW = 15.0                # ns
 SIM_OPTIONS = ".option method=gear trtol=1 reltol=1e-5"
 TMAX = 0.1                   # ns
 LOGIC_KINDS = ("logic",)
-LIB_KINDS = ("logic", "tie", "decap")    # cells with a Liberty entry
+SEQ_KINDS = _cells.SEQ_KINDS
+LIB_KINDS = ("logic", "tie", "decap", *SEQ_KINDS)    # cells with a Liberty entry
+# Sequential cells.  Constraint grid (setup, hold: clock slew x data slew; minimum pulse width: clock
+# slew): the first, middle and last slew of the table grid (3 x 3 as the kit's constraint tables).
+CON_SLEWS = (SLEWS[0], SLEWS[3], SLEWS[-1])
+SEQ_DATA_SLEW = SLEWS[CAP_POINT[0]]   # data edges of the clock-to-Q runs: D pin capacitance / energy
+SEQ_LOAD = CAP_POINT[1]              # Q load of the constraint searches: this column of the load grid
 PHYSICAL_KINDS = ("tap", "fill")         # no Liberty entry, as in the kit's Liberty
 
 
 # ------------------------------------------------------------------ arcs
 @dataclass(frozen=True)
 class Arc:
-    """One timing arc.  kind 'combinational' today; sequential.py describes the sequential kinds
-    (rising_edge, setup_rising, hold_rising, min_pulse_width, ...) that will use the same
-    deck/run/table machinery.  side: the other inputs' values while `related` toggles."""
+    """One delay arc.  kind: 'combinational' (also a latch's D -> Q while transparent, its enable
+    given in side), 'rising_edge' / 'falling_edge' (a latch's or flip-flop's clock edge to Q).
+    side: the other inputs' values while `related` toggles."""
     related: str
     pin: str
     sense: str                      # positive_unate | negative_unate
@@ -135,6 +149,40 @@ def arcs_for(spec) -> list[Arc]:
     return arcs
 
 
+def seq_delay_arcs(spec) -> list[Arc]:
+    """The delay arcs of a latch or flip-flop, from cells.seq_arcs(): the clock edge to Q
+    (non_unate, as the kit lists it) and a latch's D -> Q while transparent."""
+    r = seq.Roles.of(spec)
+    out = []
+    for a in _cells.seq_arcs(spec):
+        if a["kind"] == "edge":
+            out.append(Arc(a["related"], a["pin"], "non_unate", (), "", f"{a['edge']}_edge"))
+        elif a["kind"] == "comb":
+            out.append(Arc(a["related"], a["pin"], a["sense"], ((r.clock, r.active),)))
+    return out
+
+
+def liberty_timing(spec) -> list[tuple]:
+    """(pin, related_pin, timing_type, timing_sense or None) of every Liberty timing group of a
+    latch or flip-flop, from cells.seq_arcs() (the two pulse widths of a clock share one group)."""
+    out = []
+    for a in _cells.seq_arcs(spec):
+        k = a["kind"]
+        if k == "edge":
+            t = (a["pin"], a["related"], f"{a['edge']}_edge", "non_unate")
+        elif k == "comb":
+            t = (a["pin"], a["related"], "combinational", a["sense"])
+        elif k in ("setup", "hold"):
+            t = (a["pin"], a["related"], f"{k}_{a['edge']}", None)
+        elif k == "min_pulse_width":
+            t = (a["pin"], a["pin"], "min_pulse_width", None)
+        else:
+            raise ValueError(f"edgeslice/cells.py: seq_arcs of {spec.name}: unknown arc kind '{k}'")
+        if t not in out:
+            out.append(t)
+    return out
+
+
 # ------------------------------------------------------------------ results
 @dataclass
 class ArcResult:
@@ -155,6 +203,7 @@ class CellResult:
     max_cap: dict = field(default_factory=dict)     # output -> pF
     arcs: list = field(default_factory=list)        # ArcResult
     spec: object = None
+    seq: dict = field(default_factory=dict)         # latch / ff: see seq_result()
 
 
 # ------------------------------------------------------------------ decks
@@ -303,6 +352,68 @@ def arc_deck(spec, rcx: Path, models: Path, corner: str, arc: Arc, slews, loads,
     return deck, {pt: pt for pt in points}
 
 
+def seq_edge_deck(spec, rcx: Path, models: Path, corner: str, slews, loads, cmax: float, out: Path,
+                  points=None, name: str | None = None) -> tuple[Path, list, list]:
+    """The clock-to-Q table of a latch or flip-flop: one sequential.edge_tran per (clock slew, load)
+    point (default: the whole grid), the clock pin's own energy (E0) only in the first load column.
+    Returns (deck, transients, points)."""
+    _, _, vdd = spice.CORNERS[corner]
+    _ports(rcx, spec)
+    r = seq.Roles.of(spec)
+    points = points or [(i, j) for i in range(len(slews)) for j in range(len(loads))]
+    trans = [seq.edge_tran(r, slews[i], loads[j], vdd, seq.edge_window(slews[i], loads[j], cmax, SEQ_DATA_SLEW),
+                           SEQ_DATA_SLEW, with_e0=(j == 0)) for i, j in points]
+    deck = out / f"{name or spec.name + '_' + corner + '_' + r.clock + '_' + r.q}.sp"
+    seq.tran_deck(rcx, spec.name, r, corner, models, trans, deck, SIM_OPTIONS, TMAX)
+    return deck, trans, points
+
+
+def read_edge_points(meas: list, trans: list, points: list, vdd: float, deck: Path) -> dict:
+    """{(i, j): sequential.read_edge(...)} of a seq_edge_deck run."""
+    return {pt: seq.read_edge(m, tr.info, tr.load, vdd, f"ngspice {deck} point {pt}")
+            for pt, tr, m in zip(points, trans, meas)}
+
+
+def seq_result(cr: CellResult, arc: Arc, meas: list, plan, loads, vdd: float, deck: Path, cons: dict):
+    """The clock-to-Q arc, clock and D pin energies and capacitances, constraints and pulse widths
+    of a latch or flip-flop into cr (cr.arcs, cr.pin_cap, cr.seq).
+    Energies: the clock pin's rise_power / fall_power is the supply energy of a clock edge with Q
+    unchanged (E0); Q's internal energy for the clock arc is the energy of the edge with Q switching
+    less E0's energy at the same clock slew and less 1/2 C VDD^2; the D pin's is the energy of a D
+    edge while the clock holds the cell opaque (clock at its inactive level), at SEQ_DATA_SLEW."""
+    trans, points = plan
+    g = read_edge_points(meas, trans, points, vdd, deck)
+    r = seq.Roles.of(cr.spec)
+    n = len(SLEWS)
+    e0 = [g[(i, 0)]["e0_open"] for i in range(n)]
+    tabs = {q: [[g[(i, j)][q] for j in range(n)] for i in range(n)]
+            for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    for q, k in (("rise_power", "e_rise"), ("fall_power", "e_fall")):
+        tabs[q] = [[g[(i, j)][k] - e0[i] - 0.5 * loads[j] * vdd ** 2 for j in range(n)] for i in range(n)]
+    cr.arcs.append(ArcResult(arc, SLEWS, loads, tabs))
+    opening, closing = [g[(i, 0)]["e0_open"] for i in range(n)], [g[(i, 0)]["e0_close"] for i in range(n)]
+    p = g[(CAP_POINT[0], 0)]
+    c_open, c_close = p["c0_open"], p["c0_close"]
+    if r.active:
+        cr.seq["clock_power"] = {"rise": opening, "fall": closing}
+        cr.pin_cap[r.clock] = (c_open, c_close)
+    else:
+        cr.seq["clock_power"] = {"rise": closing, "fall": opening}
+        cr.pin_cap[r.clock] = (c_close, c_open)
+    cr.pin_cap[r.d] = (p["cd_rise"], p["cd_fall"])
+    cr.seq["d_power"] = {"rise": p["ed_rise"], "fall": p["ed_fall"]}
+    m = len(CON_SLEWS)
+    cr.seq["constraints"] = {(w, dr): [[cons[(w, dr, i, j)].offset for j in range(m)] for i in range(m)]
+                             for w in ("setup", "hold") for dr in (True, False)}
+    mpw = {}
+    for k, po in cons.items():
+        if k[0] == "mpw":
+            level = "high" if (k[1] == "on") == bool(r.active) else "low"
+            mpw.setdefault(level, [None] * m)[k[2]] = po.offset
+    cr.seq["mpw"] = mpw
+    cr.seq["roles"] = r
+
+
 _PT = re.compile(r"^PT (\d+) (\d+) (.*)$", re.M)
 
 
@@ -366,9 +477,10 @@ def read_arc(pts: dict, deck: Path, arc: Arc, loads, vdd: float) -> dict:
 
 
 def canonical_netlist(src: Path, cell: str, out: Path) -> Path:
-    """The extracted netlist with its elements in a canonical order and renumbered.  Magic writes
-    the coupling capacitors in a different order from run to run; ngspice's results then differ
-    in the 6th digit (another matrix order), and the Liberty would not be reproducible."""
+    """The extracted netlist with its elements in a canonical order and renumbered, each R's and C's
+    two nodes sorted.  Magic writes the coupling capacitors in a different order, and either way
+    round, from run to run; ngspice's results then differ in the 6th digit (another matrix
+    order), and the Liberty would not be reproducible."""
     text = src.read_text()
     lines = re.sub(r"\n\+", " ", text).splitlines()
     try:
@@ -377,6 +489,13 @@ def canonical_netlist(src: Path, cell: str, out: Path) -> Path:
     except StopIteration:
         raise ToolError(f"{src}: no .subckt {cell} ... .ends")
     body = [ln.split(None, 1) for ln in lines[a + 1:b] if ln.strip() and not ln.startswith("*")]
+    for t in body:
+        # a resistor's or capacitor's two nodes in a fixed order: Magic writes a coupling capacitor
+        # between two nets either way round from run to run
+        if t[0][0].upper() in "RC" and len(t) > 1:
+            tok = t[1].split()
+            if len(tok) >= 3:
+                t[1] = " ".join(sorted(tok[:2]) + tok[2:])
     body.sort(key=lambda t: (t[0][0].upper(), t[1] if len(t) > 1 else ""))
     count: dict = {}
     outl = [f"* {cell}: {src.name} with its elements sorted (edgeslice.characterisation.canonical_netlist)", lines[a]]
@@ -453,22 +572,41 @@ def characterise(names=None, corners=("tt", "ss", "ff"), build: Path = BUILD, jo
         for c in corners:
             d = work / s.name / c
             d.mkdir(parents=True, exist_ok=True)
-            prep[(s.name, c)] = prep_deck(s, rcx[s.name], models[c], c, d)
+            if s.kind in SEQ_KINDS:
+                r = seq.Roles.of(s)
+                nodes = [f"x1.{n}" for n in seq.internal_nodes(rcx[s.name], s.name)] + ["q"]
+                trans, plan = seq.prep_trans(r, CAL_LOADS, SLEWS[0], SEQ_DATA_SLEW, CAL_WINDOW, spice.CORNERS[c][2], nodes)
+                deck = seq.tran_deck(rcx[s.name], s.name, r, c, models[c], trans, d / f"{s.name}_{c}_prep.sp",
+                                     SIM_OPTIONS, TMAX)
+                plan["trans"] = trans
+                prep[(s.name, c)] = (deck, plan)
+            else:
+                prep[(s.name, c)] = prep_deck(s, rcx[s.name], models[c], c, d)
     say(f"characterise: {len(prep)} calibration/leakage decks")
     vals = runner.run_all([d for d, _ in prep.values()])
     results = {c: {} for c in corners}
-    arc_jobs = {}
+    arc_jobs, fns, plans, leak_jobs = {}, {}, [], {}
     for s in specs:
-        arcs = arcs_for(s) if s.kind in LOGIC_KINDS else []
+        arcs = arcs_for(s) if s.kind in LOGIC_KINDS else seq_delay_arcs(s) if s.kind in SEQ_KINDS else []
         for c in corners:
             vdd = spice.CORNERS[c][2]
             deck, plan = prep[(s.name, c)]
             v = vals[deck]
             cr = CellResult(s.name, s.kind, areas[s.name], c, spec=s)
-            for when, key in plan["leak"]:
+            if s.kind in SEQ_KINDS:
+                v, states = seq.read_prep(deck, plan["trans"], plan)
+                ld = seq.leak_deck(rcx[s.name], s.name, seq.Roles.of(s), c, models[c], plan, states, deck.parent,
+                                   SIM_OPTIONS)
+                leak_jobs[ld] = (cr, plan)
+                fns[ld] = lambda d: spice.run_deck(d, 900)
+            for when, key in ([] if s.kind in SEQ_KINDS else plan["leak"]):
                 cr.leakage[when] = -_need(v, key, deck) * vdd * 1e9
             for o in s.outputs:
-                fits = [cmax_fit(v, plan, ai, deck, vdd) for ai, arc in enumerate(arcs) if arc.pin == o]
+                if s.kind in SEQ_KINDS:
+                    cal = {"cal": [(0, cap, f"tr{ci}", f"tf{ci}") for ci, (_, cap, _) in enumerate(plan["cal"])]}
+                    fits = [cmax_fit(v, cal, 0, deck, vdd)]
+                else:
+                    fits = [cmax_fit(v, plan, ai, deck, vdd) for ai, arc in enumerate(arcs) if arc.pin == o]
                 if fits:
                     cm = min(fits)
                     e = math.floor(math.log10(cm)) - 2
@@ -476,21 +614,70 @@ def characterise(names=None, corners=("tt", "ss", "ff"), build: Path = BUILD, jo
             results[c][s.name] = cr
             for arc in arcs:
                 loads = grid_loads(cr.max_cap[arc.pin])
-                arc_jobs[(s.name, c, arc)] = arc_deck(s, rcx[s.name], models[c], c, arc, SLEWS, loads,
-                                                      work / s.name / c) + (loads,)
+                if arc.kind == "combinational":
+                    job = arc_deck(s, rcx[s.name], models[c], c, arc, SLEWS, loads, work / s.name / c)
+                    arc_jobs[(s.name, c, arc)] = job + (loads,)
+                    fns[job[0]] = run_points
+                else:
+                    deck_, trans, pts = seq_edge_deck(s, rcx[s.name], models[c], c, SLEWS, loads, cr.max_cap[arc.pin],
+                                                      work / s.name / c)
+                    arc_jobs[(s.name, c, arc)] = (deck_, (trans, pts), loads)
+                    fns[deck_] = lambda d, n=len(trans): seq.run_tran_deck(d, n)
+            if s.kind in SEQ_KINDS:
+                r = seq.Roles.of(s)
+                levels = [("on" if (a["level"] == "high") == bool(r.active) else "off")
+                          for a in _cells.seq_arcs(s) if a["kind"] == "min_pulse_width"]
+                loads = grid_loads(cr.max_cap[r.q])
+                plans.append(seq.ConstraintPlan(r, s.name, c, loads[SEQ_LOAD], CON_SLEWS, mpw_levels=levels))
+    # phase 3 (in a thread, beside phase 2): setup, hold and minimum pulse width searches
+    cons, err = {}, []
+
+    def constraints():
+        try:
+            crun = Runner(runner.jobs, quiet=True)
+            nmap = {}
+
+            def deck_for(g, trans, rnd):
+                d = seq.tran_deck(rcx[g[0]], g[0], seq.Roles.of(_cells.CELLS[g[0]]), g[1], models[g[1]], trans,
+                                  work / g[0] / g[1] / f"search_{rnd}.sp")
+                nmap[d] = len(trans)
+                return d
+
+            def run_all(items):
+                return crun.run_all([d for d, _ in items], lambda d: seq.run_tran_deck(d, nmap[d]))
+
+            cons.update(seq.run_plans(plans, deck_for, run_all))
+            cons["_runs"] = crun.runs
+        except BaseException as e:          # re-raised in the main thread
+            err.append(e)
+
+    th = threading.Thread(target=constraints)
+    if plans:
+        say(f"characterise: constraint searches for {len(plans)} (cell, corner) in lock step")
+        th.start()
     # phase 2: the tables (largest cells first, so the pool ends evenly)
     order = sorted(arc_jobs, key=lambda k: -rcx[k[0]].stat().st_size)
     say(f"characterise: {len(order)} arc decks")
-    vals = runner.run_all([arc_jobs[k][0] for k in order], run_points)
+    vals = runner.run_all([arc_jobs[k][0] for k in order] + list(leak_jobs), lambda d: fns[d](d))
+    for ld, (cr, plan) in leak_jobs.items():
+        cr.leakage.update(seq.read_leak(ld, plan, spice.CORNERS[cr.corner][2], cr.spec.seq["q"]))
+    if plans:
+        th.join()
+        if err:
+            raise err[0]
+        runner.runs += cons.pop("_runs", 0)
     for (n, c, arc) in order:
         deck, plan, loads = arc_jobs[(n, c, arc)]
         vdd = spice.CORNERS[c][2]
+        cr = results[c][n]
+        if arc.kind != "combinational":
+            seq_result(cr, arc, vals[deck], plan, loads, vdd, deck, cons[(n, c)])
+            continue
         pts = read_arc(vals[deck], deck, arc, loads, vdd)
         tabs = {q: [[pts[(i, j)][q] for j in range(N_GRID)] for i in range(N_GRID)]
                 for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
-        cr = results[c][n]
         cr.arcs.append(ArcResult(arc, SLEWS, loads, tabs))
-        if arc.related not in cr.pin_cap:
+        if arc.related not in cr.pin_cap and cr.kind not in SEQ_KINDS:   # a latch's D: from its clock-to-Q runs
             p = pts[CAP_POINT]
             cr.pin_cap[arc.related] = (p["qin_rise"], p["qin_fall"])
     stats = {"runs": runner.runs, "seconds": time.time() - t0, "jobs": runner.jobs, "cells": len(names)}
@@ -528,10 +715,25 @@ def header(corner: str) -> str:
  *                  rise + fall = energy of a full cycle - C_load VDD^2.  Fall values can be negative.
  *   leakage        VDD x static current from VPWR+VPB, per input state (`when`); cell_leakage_power
  *                  is the mean over the states.
- * Sequential cells (when added): setup and hold are the data-to-clock offsets at which clock-to-Q
- *   grows by 10 % over its value with a distant data edge (10 % push-out; the data edge must still
- *   be captured); min_pulse_width is the shortest clock pulse that still captures with at most 10 %
- *   push-out.
+ * Latches and flip-flops (ff / latch groups, state "IQ"):
+ *   clock-to-Q     rising_/falling_edge tables as above (clock slew x load), clock 50 % to Q 50 %, D
+ *                  settled long before; a latch's D -> Q while transparent: a combinational arc.
+ *   setup, hold    on D against the capturing (ff) / closing (latch) edge; 3 x 3 tables, clock x data
+ *                  slew {CON_SLEWS[0]}, {CON_SLEWS[1]}, {CON_SLEWS[2]} ns, rise_/fall_constraint: rising/falling data; Q load:
+ *                  the 4th of Q's grid.  Setup: the least data-before-clock time (50-50 %) at which D
+ *                  is captured with clock-to-Q at most 10 % over its value with D long settled (10 %
+ *                  push-out; a latch: D-to-Q against D {seq.REF_OFFSET:.0f} ns + its ramp before closing).  Hold: the
+ *                  least time the captured D must stay after the edge, same condition; a latch's Q
+ *                  does not move at closing, so there: a later D edge moves Q by at most 10 % of VDD.
+ *                  Bracketed to {seq.SEARCH_TOL * 1e3:.0f} ps, the passing side reported.
+ *   min_pulse_width per clock slew, rise_/fall_constraint = high/low pulse (50-50 %): the shortest
+ *                  pulse (ff: high after, low before its capturing edge; latch: transparent) that
+ *                  still captures new data with at most 10 % clock-to-Q push-out.
+ *   internal power clock pin: energy of a clock edge with Q unchanged, per slew.  Q (related to the
+ *                  clock): the edge with Q switching less that, less 1/2 C_load VDD^2.  D pin: a D
+ *                  edge while opaque (a latch: `when` its enable is off), data slew {SEQ_DATA_SLEW} ns.
+ *   capacitance    clock: its ramp with Q unchanged at {SLEWS[CAP_POINT[0]]} ns; D: its ramp at {SEQ_DATA_SLEW} ns.
+ *   leakage        per (clock, D, Q) state: set by a clock pulse, then a DC operating point.
  */"""
 
 
@@ -560,22 +762,37 @@ def cell_group(cr: CellResult) -> Group:
     g.attr("cell_leakage_power", num(leak, "power"))
     if cr.kind == "decap":
         g.attr("is_decap_cell", "true")
+    r = cr.seq.get("roles") if cr.seq else None
+    if r is not None:
+        clk = r.clock if r.active else f"!{r.clock}"
+        if r.type == "ff":
+            st = g.group("ff", '"IQ","IQN"')
+            st.attr("clocked_on", clk, quote=True)
+            st.attr("next_state", r.d, quote=True)
+        else:
+            st = g.group("latch", '"IQ","IQN"')
+            st.attr("data_in", r.d, quote=True)
+            st.attr("enable", clk, quote=True)
     _pg(g)
     for i in s.inputs:
         p = g.group("pin", i)
-        r, f = cr.pin_cap.get(i, (0.0, 0.0))
-        p.attr("capacitance", num((r + f) / 2, "cap"))
-        p.attr("clock", '"false"')
+        rc, fc = cr.pin_cap.get(i, (0.0, 0.0))
+        p.attr("capacitance", num((rc + fc) / 2, "cap"))
+        p.attr("clock", '"true"' if r is not None and i == r.clock else '"false"')
         p.attr("direction", '"input"')
-        p.attr("fall_capacitance", num(f, "cap"))
+        p.attr("fall_capacitance", num(fc, "cap"))
+        if r is not None:
+            _seq_input(p, cr, r, i)
         p.attr("max_transition", num(MAX_TRANSITION, "time"))
         p.attr("related_ground_pin", "VGND", quote=True)
         p.attr("related_power_pin", "VPWR", quote=True)
-        p.attr("rise_capacitance", num(r, "cap"))
+        p.attr("rise_capacitance", num(rc, "cap"))
+        if r is not None:
+            _seq_checks(p, cr, r, i)
     for o, expr in s.outputs.items():
         p = g.group("pin", o)
         p.attr("direction", '"output"')
-        p.attr("function", liberty_function(expr), quote=True)
+        p.attr("function", liberty_function(expr) if r is None else expr, quote=True)
         arcs = [a for a in cr.arcs if a.arc.pin == o]
         for a in arcs:
             ip = p.group("internal_power", "")
@@ -599,8 +816,43 @@ def cell_group(cr: CellResult) -> Group:
             for q in ("cell_fall", "cell_rise", "fall_transition", "rise_transition"):
                 table(t, q, "delay_template_7x7", a.slews, a.loads, a.tables[q], "time")
             t.attr("timing_sense", f'"{a.arc.sense}"')
-            t.attr("timing_type", '"combinational"')
+            t.attr("timing_type", f'"{a.arc.kind}"')
     return g
+
+
+def _seq_input(p: Group, cr: CellResult, r, pin: str):
+    """Internal power of a latch's / flip-flop's clock pin (per clock slew, Q unchanged) and D pin
+    (one value: D toggling while the cell is opaque; a latch's D only when its enable is off)."""
+    ip = p.group("internal_power", "")
+    if pin == r.clock:
+        for q in ("fall", "rise"):
+            table(ip, f"{q}_power", "power_template_7", SLEWS, None, cr.seq["clock_power"][q], "energy")
+    else:
+        if r.type == "latch":
+            ip.attr("when", r.clock if not r.active else f"!{r.clock}", quote=True)
+        for q in ("fall", "rise"):
+            t = ip.group(f"{q}_power", "scalar")
+            t.raw(f'values("{num(cr.seq["d_power"][q], "energy")}");')
+
+
+def _seq_checks(p: Group, cr: CellResult, r, pin: str):
+    """Setup / hold (on D) and minimum pulse width (on the clock) timing groups."""
+    if pin == r.d:
+        edge = r.capture
+        for w in ("setup", "hold"):
+            t = p.group("timing", "")
+            for dr, q in ((False, "fall_constraint"), (True, "rise_constraint")):
+                table(t, q, "constraint_template_3x3", CON_SLEWS, CON_SLEWS, cr.seq["constraints"][(w, dr)], "time",
+                      ("time", "time"))
+            t.attr("related_pin", r.clock, quote=True)
+            t.attr("timing_type", f'"{w}_{edge}"')
+    elif pin == r.clock and cr.seq["mpw"]:
+        t = p.group("timing", "")
+        for level, q in (("low", "fall_constraint"), ("high", "rise_constraint")):
+            if level in cr.seq["mpw"]:
+                table(t, q, "mpw_template_3", CON_SLEWS, None, cr.seq["mpw"][level], "time")
+        t.attr("related_pin", r.clock, quote=True)
+        t.attr("timing_type", '"min_pulse_width"')
 
 
 def library_text(corner: str, results: list[CellResult]) -> str:
@@ -641,6 +893,18 @@ def library_text(corner: str, results: list[CellResult]) -> str:
     t.attr("variable_1", "input_transition_time")
     t.attr("variable_2", "total_output_net_capacitance")
     t.raw(f'index_1 ("{idx}");\nindex_2 ("{idx}");')
+    if any(cr.seq for cr in results):
+        t = lib.group("power_lut_template", "power_template_7")
+        t.attr("variable_1", "input_transition_time")
+        t.raw(f'index_1 ("{idx}");')
+        i3 = ", ".join(str(k + 1) for k in range(len(CON_SLEWS)))
+        t = lib.group("lu_table_template", "constraint_template_3x3")
+        t.attr("variable_1", "related_pin_transition")
+        t.attr("variable_2", "constrained_pin_transition")
+        t.raw(f'index_1 ("{i3}");\nindex_2 ("{i3}");')
+        t = lib.group("lu_table_template", "mpw_template_3")
+        t.attr("variable_1", "related_pin_transition")
+        t.raw(f'index_1 ("{i3}");')
     for cr in results:
         lib.items.append(cell_group(cr))
     return header(corner) + "\n" + lib.render() + "\n"
@@ -699,28 +963,45 @@ def offgrid_point(slews, loads) -> tuple[float, float]:
 
 def resimulate_offgrid(lib: Path, corner: str, build: Path, names=None, jobs: int | None = None,
                        quiet: bool = True) -> dict:
-    """Re-simulate, for every cell with timing arcs in `lib`, its first arc at the off-grid point
-    of that arc's tables.  {cell: {"arc": Arc, "slew", "load", "measured": {quantity: ns}}}."""
+    """Re-simulate, for every cell with timing arcs in `lib`, one arc at the off-grid point of that
+    arc's tables: a combinational cell's first arc, a latch's or flip-flop's clock-to-Q arc.
+    {cell: {"arc": Arc, "slew", "load", "measured": {quantity: ns}}}."""
     from . import liberty as L
     text = lib.read_text()
-    names = names or [n for n in _cells.CELLS if _cells.CELLS[n].kind in LOGIC_KINDS and L.cell_block(text, n)]
+    names = names or [n for n in _cells.CELLS if _cells.CELLS[n].kind in (*LOGIC_KINDS, *SEQ_KINDS)
+                      and L.cell_block(text, n)]
     models = spice.model_file(corner, build / "char" / "models")
     work = build / "char" / "offgrid"
     work.mkdir(parents=True, exist_ok=True)
-    jobs_ = {}
+    jobs_, fns = {}, {}
+    vdd = spice.CORNERS[corner][2]
     for n in names:
         s = _cells.CELLS[n]
-        arc = sorted(arcs_for(s), key=lambda a: (a.pin, a.related, a.when))[0]
         cell = L.read_cell(lib, n, text)
+        if s.kind in SEQ_KINDS:
+            arc = next(a for a in seq_delay_arcs(s) if a.kind != "combinational")
+        else:
+            arc = sorted(arcs_for(s), key=lambda a: (a.pin, a.related, a.when))[0]
         tab = L.timing_tables(cell, arc.pin, arc.related)["cell_rise"]
         sl, ld = offgrid_point(tab.index_1, tab.index_2)
-        deck, _ = arc_deck(s, rcx_path(build, n), models, corner, arc, [sl], [ld], work, points=[(0, 0)],
-                           name=f"{n}_{corner}_offgrid")
-        jobs_[deck] = (n, arc, sl, ld)
-    vals = Runner(jobs, quiet).run_all(list(jobs_), run_points)
+        if s.kind in SEQ_KINDS:
+            cmax = float(cell.sub("pin", arc.pin)[0].attrs["max_capacitance"])
+            deck, trans, pts = seq_edge_deck(s, rcx_path(build, n), models, corner, [sl], [ld], cmax, work,
+                                             points=[(0, 0)], name=f"{n}_{corner}_offgrid")
+            fns[deck] = lambda d: seq.run_tran_deck(d, 1)
+            jobs_[deck] = (n, arc, sl, ld, (trans, pts))
+        else:
+            deck, _ = arc_deck(s, rcx_path(build, n), models, corner, arc, [sl], [ld], work, points=[(0, 0)],
+                               name=f"{n}_{corner}_offgrid")
+            fns[deck] = run_points
+            jobs_[deck] = (n, arc, sl, ld, None)
+    vals = Runner(jobs, quiet).run_all(list(jobs_), lambda d: fns[d](d))
     out = {}
-    for deck, (n, arc, sl, ld) in jobs_.items():
-        g = read_arc(vals[deck], deck, arc, [ld], spice.CORNERS[corner][2])[(0, 0)]
+    for deck, (n, arc, sl, ld, sq_) in jobs_.items():
+        if sq_ is not None:
+            g = read_edge_points(vals[deck], sq_[0], sq_[1], vdd, deck)[(0, 0)]
+        else:
+            g = read_arc(vals[deck], deck, arc, [ld], vdd)[(0, 0)]
         out[n] = {"arc": arc, "slew": sl, "load": ld,
                   "measured": {q: g[q] for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}}
     return out

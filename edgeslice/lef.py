@@ -29,8 +29,8 @@ LIB = ROOT / "lib" / "lef"
 TCL = Path(__file__).resolve().parent / "tcl"
 SITE_LEF = f"{SITE}_site.lef"
 
-LEF_CLASS = {"logic": "CORE", "tie": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER",
-             "decap": "CORE SPACER"}
+LEF_CLASS = {"logic": "CORE", "tie": "CORE", "latch": "CORE", "ff": "CORE", "tap": "CORE WELLTAP",
+             "fill": "CORE SPACER", "decap": "CORE SPACER"}
 POWER_USE = {"VPWR": "power", "VGND": "ground", "VPB": "power", "VNB": "ground"}
 # LEF layer -> edgeslice layer; cuts joining two routing layers
 ROUTING = ("li1", "met1", "met2", "met3")

@@ -219,6 +219,9 @@ def _floats(s: str) -> list[float]:
 
 
 def get_table(g: LGroup) -> Table:
+    if "index_1" not in g.complex:                       # a scalar table
+        v = _floats(" ".join(g.complex["values"][0]))
+        return Table([0.0], [], v)
     i1 = _floats(" ".join(g.complex["index_1"][0]))
     i2 = _floats(" ".join(g.complex["index_2"][0])) if "index_2" in g.complex else []
     rows = [_floats(r) for r in g.complex["values"][0]]
@@ -242,5 +245,24 @@ def power_tables(cell: LGroup, out_pin: str, related: str) -> dict[str, Table]:
     for p in cell.sub("pin", out_pin):
         for ip in p.sub("internal_power"):
             if ip.attrs.get("related_pin") == related:
+                return {g.kind: get_table(g) for g in ip.groups if g.kind in ("rise_power", "fall_power")}
+    return {}
+
+
+def timing_group_tables(cell: LGroup, pin: str, related: str, timing_type: str) -> dict[str, Table]:
+    """Every table of the timing group of `pin` with this related_pin and timing_type (setup_rising,
+    hold_falling, min_pulse_width, rising_edge, ...), by table kind; {} if there is none."""
+    for p in cell.sub("pin", pin):
+        for t in p.sub("timing"):
+            if t.attrs.get("related_pin") == related and t.attrs.get("timing_type", "combinational") == timing_type:
+                return {g.kind: get_table(g) for g in t.groups if "values" in g.complex}
+    return {}
+
+
+def pin_power_tables(cell: LGroup, pin: str) -> dict[str, Table]:
+    """rise_power / fall_power of an input pin's own internal_power group (no related_pin)."""
+    for p in cell.sub("pin", pin):
+        for ip in p.sub("internal_power"):
+            if "related_pin" not in ip.attrs:
                 return {g.kind: get_table(g) for g in ip.groups if g.kind in ("rise_power", "fall_power")}
     return {}

@@ -32,16 +32,24 @@ def cell_width(c: gdstk.Cell) -> float:
     raise ValueError(f"{c.name}: no areaid.sc outline")
 
 
-def place_rows(top: gdstk.Cell, rows: list[list[gdstk.Cell]]):
-    """Abut cells left to right; odd rows mirrored about x (MX) so they share a rail."""
+def place_rows(top: gdstk.Cell, rows: list[list]):
+    """Abut cells left to right; odd rows mirrored about x (MX) so they share a rail.  An entry
+    (cell, True) is also mirrored about y (MY, or R180 on an MX row), as a placer may flip it."""
+    import math
     xmax = 0.0
     for r, cells in enumerate(rows):
         flip = r % 2 == 1
-        y = (r + 1) * H if flip else r * H
         x = 0.0
-        for c in cells:
-            top.add(gdstk.Reference(c, (x, y), x_reflection=flip))
-            x = snap(x + cell_width(c))
+        for item in cells:
+            c, my = item if isinstance(item, tuple) else (item, False)
+            w = cell_width(c)
+            if not my:
+                top.add(gdstk.Reference(c, (x, (r + 1) * H if flip else r * H), x_reflection=flip))
+            elif not flip:
+                top.add(gdstk.Reference(c, (x + w, r * H), rotation=math.pi, x_reflection=True))
+            else:
+                top.add(gdstk.Reference(c, (x + w, (r + 1) * H), rotation=math.pi))
+            x = snap(x + w)
         xmax = max(xmax, x)
     rect(top, "prboundary", 0, 0, xmax, len(rows) * H)
 
@@ -79,7 +87,9 @@ def write_context(c: gdstk.Cell, tapc: gdstk.Cell, path: Path):
 
 def write_array(cells: list[gdstk.Cell], tapc: gdstk.Cell, path: Path, nrows: int = 4):
     """Each row: tap, every cell twice (abutting itself and the next), tap; the order rotates by
-    one per row so every cell also sits above and below different neighbours."""
+    one per row so every cell also sits above and below different neighbours.  Alternate
+    instances are mirrored about y, so cells also meet left edge to left edge and right edge to
+    right edge (LEF SYMMETRY X Y lets a placer do that)."""
     logic = [c for c in cells if c is not tapc]
     rows = []
     for r in range(nrows):
@@ -94,7 +104,7 @@ def write_array(cells: list[gdstk.Cell], tapc: gdstk.Cell, path: Path, nrows: in
                 if run + w > R.latchup.tap_pitch - cell_width(tapc):
                     row.append(tapc)
                     run = 0.0
-                row.append(c)
+                row.append((c, (len(row) + r) % 2 == 1))
                 run += w
         row.append(tapc)
         rows.append(row)

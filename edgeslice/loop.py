@@ -86,6 +86,8 @@ def verify_cell(name: str, build: Path = BUILD, corners=SIM_CORNERS) -> dict:
         try:
             if kind == "logic":
                 r = v.simulate_function(ext["rcx"], _cells.CELLS[name], c, work / "sim")
+            elif kind in _cells.SEQ_KINDS:
+                r = v.simulate_sequential(ext["rcx"], name, _cells.CELLS[name].seq, c, work / "sim")
             elif kind == "tie":
                 r = v.simulate_tie(ext["rcx"], _cells.CELLS[name], c, work / "sim")
             elif kind == "decap":

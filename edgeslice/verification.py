@@ -363,8 +363,9 @@ def gate_area(netlist: Path) -> float:
 
 def simulate_sequential(rcx: Path, cell: str, seq: dict, corner: str, workdir: Path, cycles: int = 24,
                         seed: int = 1, load_ff: float = 10.0) -> SimResult:
-    """Latches and flip-flops on the extracted R+C netlist: a clock of period 4 ns (high in the
-    first half), D changing twice per cycle at legal times from a seeded random sequence, Q sampled
+    """Latches and flip-flops on the extracted R+C netlist: a clock of period 4 ns, active from
+    1.0 to 3.0 ns of each cycle, D changing at 0.5 ns (before the opening edge) and at 1.5 ns (while
+    a latch is transparent, 0.5 ns after a flip-flop's edge) from a seeded random sequence, Q sampled
     just before every clock edge and compared with the reference behaviour:
       latch (enable active at level `active`): transparent half -> Q = D set in that half;
                                                opaque half -> Q = D held at the closing edge;

@@ -21,3 +21,61 @@ def loop_results(build_dir):
     """The whole verification loop on every cell (parallel)."""
     from edgeslice import loop
     return loop.verify_all(build=build_dir)
+
+
+# ---------------------------------------------------------------- the scoreboard printed at the end
+DAMAGES = {   # damage -> the test that must catch it
+    "spacing cut below the rule (Magic + KLayout DRC)": "test_damage.py::test_spacing_cut_below_rule_is_caught_by_both_drcs",
+    "only contact of a node removed (LVS + simulation)": "test_damage.py::test_only_contact_removed_is_caught_by_lvs_and_simulation",
+    "wrong device width in the schematic (LVS properties)": "test_damage.py::test_lvs_catches_a_wrong_device_width",
+    "kit cell copy (XOR)": "test_damage.py::test_xor_finds_a_kit_copy",
+    "clock buffer inner node cut (LVS + simulation)": "test_damage.py::test_clock_buffer_inner_node_cut_is_caught",
+    "tie diode link cut (LVS)": "test_damage.py::test_tie_without_its_diode_is_caught",
+    "LEF pin moved off its shape": "test_lef_place.py::test_moved_pin_rect_is_caught",
+    "Liberty delay halved": "test_liberty.py::test_damaged_liberty_is_caught",
+    "D and clock swapped on a latch (LVS + simulation)": "test_seqcells.py::test_d_and_clock_swapped_on_a_latch_is_caught",
+    "flip-flop master-slave node cut (LVS + simulation)": "test_seqcells.py::test_master_to_slave_cut_is_caught",
+    "wrong Verilog model (Icarus testbench)": "test_hdl_views.py::test_testbench_catches_a_wrong_model",
+}
+_LOOP = {}
+
+
+@pytest.fixture(scope="session", autouse=False)
+def _keep_loop(loop_results):
+    _LOOP.update(loop_results)
+    return loop_results
+
+
+def pytest_collection_modifyitems(items):
+    # every test that uses the loop results also feeds the scoreboard
+    for it in items:
+        if "loop_results" in getattr(it, "fixturenames", ()):
+            it.fixturenames.append("_keep_loop")
+
+
+def pytest_terminal_summary(terminalreporter):
+    tr = terminalreporter
+    out = {}
+    for key in ("passed", "failed", "error"):
+        for rep in tr.stats.get(key, []):
+            if getattr(rep, "when", "call") == "call" or key == "error":
+                out[rep.nodeid.split("tests/")[-1]] = key
+    tr.section("edgeslice scoreboard")
+    if _LOOP:
+        cols = ("Magic DRC", "KLayout DRC", "LVS", "sim tt", "sim ss", "XOR")
+        tr.write_line(f"{'cell':18s} " + " ".join(f"{c:>11s}" for c in cols))
+        for name, r in _LOOP["cells"].items():
+            vals = [
+                "0" if r.get("magic_drc") and r["magic_drc"]["count"] == 0 else "FAIL",
+                "0" if r.get("klayout_drc") and r["klayout_drc"]["count"] == 0 else "FAIL",
+                "match" if r.get("lvs") and r["lvs"]["match"] else "FAIL",
+                "ok" if (r["sim"].get("tt") or {}).get("ok") else "FAIL",
+                "ok" if (r["sim"].get("ss") or {}).get("ok") else "FAIL",
+                f"{r['xor']['area_frac'] * 100:.0f}%" if r.get("xor") else "FAIL"]
+            tr.write_line(f"{name:18s} " + " ".join(f"{v:>11s}" for v in vals))
+        a = _LOOP["array"]
+        tr.write_line(f"{'es12t_array':18s} {a['magic_drc']['count']:>11d} {a['klayout_drc']['count']:>11d}")
+    for what, test in DAMAGES.items():
+        hits = [v for k, v in out.items() if k == test or k.startswith(test + "[")]
+        verdict = "caught" if hits and all(v == "passed" for v in hits) else ("MISSED" if hits else "not run")
+        tr.write_line(f"damage: {what:55s} {verdict}")

@@ -1,8 +1,11 @@
 """Verilog views (lib/verilog): committed = regenerated, compile with Icarus (power pins on/off,
 specify on/off), lint clean with Verilator -Wall, every logic/tie model equals cells.evaluate()
-for every input state, specify arcs equal the function's arcs (and the Liberty's, once it exists),
-the blackbox file is read by Yosys as blackboxes with the cells' ports."""
+for every input state, every latch / flip-flop model follows a reference behaviour written here
+over a seeded random sequence, specify arcs and timing checks equal the function's arcs and
+cells.seq_arcs() (and the Liberty's), the blackbox file is read by Yosys as blackboxes with the
+cells' ports."""
 import json
+import random
 import re
 import subprocess
 
@@ -15,6 +18,7 @@ V = verilog.LIB / "edgeslice_12t.v"
 BB = verilog.LIB / "edgeslice_12t_bb.v"
 DEFINES = [[], ["USE_POWER_PINS"], ["FUNCTIONAL"], ["USE_POWER_PINS", "FUNCTIONAL"]]
 FUNCTIONAL_KINDS = ("logic", "tie")
+SEQ = [n for n, s in cells.CELLS.items() if s.kind in cells.SEQ_KINDS]
 
 
 def _run(cmd, cwd):
@@ -41,10 +45,12 @@ def test_every_cell_has_a_module_with_its_ports():
 
 
 @pytest.mark.parametrize("defs", DEFINES, ids=lambda d: "+".join(d) or "plain")
-def test_iverilog_compiles_clean(tmp_path, defs):
+@pytest.mark.parametrize("specify", [True, False], ids=["gspecify", "nospecify"])
+def test_iverilog_compiles_clean(tmp_path, defs, specify):
     # -gspecify: specify paths are elaborated; -Ttyp picks the typ delay (no min:typ:max warning)
     for f in (V, BB):
-        r = _run(["iverilog", "-g2012", "-gspecify", "-Ttyp", *_d(defs), "-o", str(tmp_path / "a.out"), str(f)], tmp_path)
+        r = _run(["iverilog", "-g2012", *(["-gspecify"] if specify else []), "-Ttyp", *_d(defs),
+                  "-o", str(tmp_path / "a.out"), str(f)], tmp_path)
         assert r.returncode == 0 and not (r.stdout + r.stderr).strip(), r.stdout + r.stderr
 
 
@@ -148,6 +154,156 @@ def test_testbench_catches_a_wrong_model(tmp_path):
     assert f"FAIL {s.name}" in out and "TB_DONE errors=0" not in out, out
 
 
+# ------------------------------------------------------------------ latches and flip-flops
+def _seq_reference(spec, events):
+    """The reference behaviour, written independently of the models: events is a list of
+    (clock, d, power) per 1 ns step; returns Q per step as '0' / '1' / 'x' (x before the first
+    capture and after a power loss until the next capture)."""
+    s = spec.seq
+    ff = spec.kind == "ff"
+    act = (1 if s.get("edge", "rising") == "rising" else 0) if ff else s["active"]
+    q, prev_clk, out = "x", None, []
+    for clk, d, pwr in events:
+        if not pwr:
+            q = "x"
+        elif ff:
+            if prev_clk is not None and prev_clk != act and clk == act:
+                q = str(d)
+        elif clk == act:
+            q = str(d)
+        prev_clk = clk
+        out.append(q if pwr else "x")
+    return out
+
+
+def _seq_events(spec, seed, steps, pp):
+    """Seeded random (clock, d, power) per step; clock and D never change in the same step (a
+    race in any zero-delay model); with power pins, two power drops."""
+    rnd = random.Random(seed)
+    clk, d, ev = 0, 0, []
+    drops = {steps // 3, 2 * steps // 3} if pp else set()
+    for k in range(steps):
+        r = rnd.random()
+        if r < 0.4:
+            clk ^= 1
+        elif r < 0.8:
+            d ^= 1
+        ev.append((clk, d, 0 if k in drops else 1))
+    return ev
+
+
+def _seq_testbench(pp: bool, seed: int = 5, steps: int = 400) -> tuple[str, int]:
+    L = ["`timescale 1ns / 1ps", "module tb;", "    integer errors = 0;", "    reg vpwr = 1'b1, vgnd = 1'b0;"]
+    run, checks = [], 0
+    for n in SEQ:
+        s = cells.CELLS[n]
+        clk, d, q = s.seq["clock"], s.seq["d"], s.seq["q"]
+        L += [f"    reg {n}_{clk} = 1'b0;", f"    reg {n}_{d} = 1'b0;", f"    wire {n}_{q};"]
+        conns = [f".{clk}({n}_{clk})", f".{d}({n}_{d})", f".{q}({n}_{q})"]
+        if pp:
+            conns += [f".{p}({'vpwr' if p in ('VPWR', 'VPB') else 'vgnd'})" for p in verilog.power_ports(s)]
+        L.append(f"    {n} u_{n} ({', '.join(conns)});")
+        ev = _seq_events(s, seed, steps, pp)
+        want = _seq_reference(s, ev)
+        for k, ((c, dv, pw), w) in enumerate(zip(ev, want)):
+            run += [f"        {n}_{clk} = 1'b{c}; {n}_{d} = 1'b{dv};" + (f" vpwr = 1'b{pw};" if pp else ""), "        #1;"]
+            run.append(f"        if ({n}_{q} !== 1'b{w}) begin errors = errors + 1; "
+                       f"$display(\"FAIL {n} step {k} {clk}={c} {d}={dv}: {q}=%b, want {w}\", {n}_{q}); end")
+            run.append(f"        else $display(\"CHECKED {n} {k}\");")
+            checks += 1
+        run += [f"        {n}_{clk} = 1'b0; {n}_{d} = 1'b0;" + (" vpwr = 1'b1;" if pp else ""), "        #1;"]
+    L += ["    initial begin", *run, "        $display(\"TB_DONE errors=%0d\", errors);", "        $finish;",
+          "    end", "endmodule"]
+    return "\n".join(L) + "\n", checks
+
+
+@pytest.mark.parametrize("defs", DEFINES, ids=lambda d: "+".join(d) or "plain")
+@pytest.mark.parametrize("specify", [True, False], ids=["gspecify", "nospecify"])
+def test_sequential_models_follow_the_reference(tmp_path, defs, specify):
+    if not SEQ:
+        pytest.skip("no latch or flip-flop in cells.CELLS")
+    tb, checks = _seq_testbench("USE_POWER_PINS" in defs)
+    (tmp_path / "tb.v").write_text(tb)
+    r = _run(["iverilog", "-g2012", *(["-gspecify"] if specify else []), "-Ttyp", *_d(defs), "-o", "tb.vvp",
+              str(V), "tb.v"], tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    out = _run(["vvp", "-n", "tb.vvp"], tmp_path).stdout
+    assert "TB_DONE errors=0" in out and "FAIL" not in out, out[-3000:]
+    assert out.count("CHECKED ") == checks == 400 * len(SEQ)
+
+
+def test_reference_sequence_exercises_every_case():
+    """The seeded sequence captures both values, holds through D changes while opaque, and (with
+    power pins) loses the state."""
+    for n in SEQ:
+        s = cells.CELLS[n]
+        ev = _seq_events(s, 5, 400, True)
+        want = _seq_reference(s, ev)
+        assert {"0", "1", "x"} <= set(want), n
+        held = [k for k in range(1, len(ev)) if ev[k][1] != ev[k - 1][1] and want[k] == want[k - 1] != "x"]
+        assert len(held) > 20, n
+
+
+@pytest.mark.parametrize("damage", ["ff_edge", "latch_level"])
+def test_sequential_testbench_catches_a_wrong_model(tmp_path, damage):
+    """Damage: a flip-flop capturing on the wrong edge, a latch transparent at the wrong level."""
+    text = V.read_text()
+    if damage == "ff_edge":
+        n = next(n for n in SEQ if cells.CELLS[n].kind == "ff")
+        clk = cells.CELLS[n].seq["clock"]
+        body = re.search(rf"^module {n} \(.*?^endmodule", text, re.M | re.S).group(0)
+        bad = body.replace(f"always @(posedge {clk}", f"always @(negedge {clk}").replace(
+            f"if ({clk} === 1'b1) IQ <= ", f"if ({clk} === 1'b0) IQ <= ")
+    else:
+        n = next(n for n in SEQ if cells.CELLS[n].kind == "latch")
+        s = cells.CELLS[n]
+        clk, act = s.seq["clock"], s.seq["active"]
+        body = re.search(rf"^module {n} \(.*?^endmodule", text, re.M | re.S).group(0)
+        bad = body.replace(f"if ({clk} === 1'b{act}) IQ = ", f"if ({clk} === 1'b{1 - act}) IQ = ")
+    assert bad != body
+    (tmp_path / "bad.v").write_text(text.replace(body, bad))
+    (tmp_path / "tb.v").write_text(_seq_testbench(False)[0])
+    assert _run(["iverilog", "-g2012", "-o", "tb.vvp", "bad.v", "tb.v"], tmp_path).returncode == 0
+    out = _run(["vvp", "-n", "tb.vvp"], tmp_path).stdout
+    assert f"FAIL {n}" in out and "TB_DONE errors=0" not in out, out[-2000:]
+
+
+def _specify_lines(body: str) -> list[str]:
+    """The specify items, without the `ifndef __ICARUS__ guard of the timing checks."""
+    m = re.search(r"specify\n(.*?)\n\s*endspecify", body, re.S)
+    return [ln.strip() for ln in m.group(1).splitlines() if ln.strip() and not ln.startswith("`")] if m else []
+
+
+def test_sequential_specify_is_seq_arcs():
+    """Each sequential cell's specify block holds, independently derived from cells.seq_arcs():
+    the clock-edge path with its edge, the transparent path of a latch, one $setuphold per data edge
+    against the setup/hold edge, one $width per minimum pulse width, all with the notifier (paths
+    first, then the checks)."""
+    text = V.read_text()
+    edge = {"rising": "posedge", "falling": "negedge"}
+    for n in SEQ:
+        s = cells.CELLS[n]
+        body = re.search(rf"^module {n} \(.*?^endmodule", text, re.M | re.S).group(0)
+        got = _specify_lines(body)
+        want = []
+        for a in cells.seq_arcs(s):
+            if a["kind"] == "edge":
+                want.append(f"({edge[a['edge']]} {a['related']} => ({a['pin']} +: {s.seq['d']})) = (0:0:0, 0:0:0);")
+            elif a["kind"] == "comb":
+                want.append(f"({a['related']} +=> {a['pin']}) = (0:0:0, 0:0:0);")
+            elif a["kind"] == "setup":
+                want += [f"$setuphold({edge[a['edge']]} {a['related']}, {de} {a['pin']}, 0:0:0, 0:0:0, notifier);"
+                         for de in ("posedge", "negedge")]
+            elif a["kind"] == "min_pulse_width":
+                want.append(f"$width({'posedge' if a['level'] == 'high' else 'negedge'} {a['pin']}, 0:0:0, 0, notifier);")
+        want = [x for x in want if not x.startswith("$")] + [x for x in want if x.startswith("$")]
+        assert got == want, (n, got, want)
+        assert got == [x for x in verilog.seq_specify(s) if not x.startswith("`")]
+        # the timing checks (and nothing else) are hidden from Icarus, which implements none
+        m = re.search(r"`ifndef __ICARUS__\n(.*?)\n`endif\n\s*endspecify", body, re.S)
+        assert m and [ln.strip() for ln in m.group(1).splitlines()] == [x for x in want if x.startswith("$")], n
+
+
 def test_specify_arcs_are_the_function_arcs():
     text = V.read_text()
     for n, s in cells.CELLS.items():
@@ -194,14 +350,28 @@ def test_specify_arcs_equal_liberty_arcs():
     libs = sorted((ROOT / "lib").glob("**/*.lib"))
     if not libs:
         pytest.skip("no Liberty view in lib/ yet")
+    from edgeslice import characterisation as ch, liberty as L
     for lib in libs:
-        arcs = _liberty_arcs(lib.read_text())
+        text = lib.read_text()
+        arcs = _liberty_arcs(text)
         compared = 0
         for n, s in cells.CELLS.items():
-            if n in arcs:
-                assert sorted(arcs[n]) == sorted(verilog.arcs(s)), (lib.name, n)
-                compared += bool(arcs[n])
+            if n not in arcs:
+                continue
+            if s.kind in cells.SEQ_KINDS:
+                # every timing group (type, related pin, pin, sense) against cells.seq_arcs(), the
+                # list the specify block is written from
+                cell = L.parse(L.cell_block(text, n), f"{lib.name} {n}")
+                got = [(p.args[0], t.attrs.get("related_pin"), t.attrs.get("timing_type"), t.attrs.get("timing_sense"))
+                       for p in cell.sub("pin") for t in p.sub("timing")]
+                assert sorted(got, key=str) == sorted(ch.liberty_timing(s), key=str), (lib.name, n, got)
+                compared += 1
+                continue
+            assert sorted(arcs[n]) == sorted(verilog.arcs(s)), (lib.name, n)
+            compared += bool(arcs[n])
         assert compared, f"{lib.name}: no logic cell's timing arcs found"
+        seq_in = [n for n in SEQ if n in arcs]
+        assert seq_in == SEQ, f"{lib.name}: sequential cells missing from the Liberty: {set(SEQ) - set(seq_in)}"
 
 
 def test_blackbox_read_by_yosys(tmp_path):

@@ -1,8 +1,12 @@
-"""Liberty from our own characterisation (issue 4): the committed lib/lib/*.lib and reports/vs_kit.md
-equal a fresh characterisation byte for byte; OpenSTA reads each; the tables agree with a
-re-simulation off the grid (and a damaged copy is caught); the reduced model file gives the
-numbers of the kit's full .lib; the push-out search finds setup/hold of a hand-written flip-flop;
-bad input gives a one-line error naming the file."""
+"""Liberty from our own characterisation (issues 4, 5): the committed lib/lib/*.lib and
+reports/vs_kit.md equal a fresh characterisation byte for byte; OpenSTA reads each and times
+paths through the combinational and the sequential cells; the tables (a latch's / flip-flop's
+clock-to-Q too) agree with a re-simulation off the grid (and a damaged copy is caught); the
+sequential entries hold ff / latch groups, clock-to-Q, setup, hold and pulse-width tables that
+behave as they should; the reduced model file gives the numbers of the kit's full .lib; the
+push-out searches find known boundaries and setup/hold of a hand-written flip-flop; bad input gives
+a one-line error naming the file."""
+import math
 import os
 import re
 import subprocess
@@ -17,6 +21,7 @@ ROOT = ch.ROOT
 CASES = ROOT / "tests" / "cases"
 CORNERS = ("tt", "ss", "ff")
 LOGIC = [n for n, s in cells.CELLS.items() if s.kind in ch.LOGIC_KINDS]
+SEQ = [n for n, s in cells.CELLS.items() if s.kind in ch.SEQ_KINDS]
 
 
 @pytest.fixture(scope="session")
@@ -134,8 +139,113 @@ def test_opensta_reads_the_liberty_and_times_a_path(corner, tmp_path):
     assert m and 0.1 < float(m.group(1)) < 5.0, out[-2000:]
 
 
+def _sta_seq(lib, tmp_path):
+    tcl = tmp_path / "sta_seq.tcl"
+    tcl.write_text(f"""read_liberty {lib}
+read_verilog {CASES / 'liberty_seq.v'}
+link_design liberty_seq
+create_clock -name clk -period 10 [get_ports clk]
+set_input_delay 1 -clock clk [get_ports d]
+set_output_delay 1 -clock clk [get_ports q]
+set_input_transition 0.1 [get_ports {{clk d}}]
+set_load 0.01 [get_ports q]
+report_checks -path_delay min_max -digits 4 -format full_clock_expanded
+report_check_types -min_pulse_width -verbose -digits 4
+report_power
+""")
+    tools.need("sta")
+    r = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    return r.stdout + r.stderr
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_times_the_sequential_cells(corner, tmp_path):
+    """OpenSTA reads the committed Liberty and times tests/cases/liberty_seq.v (flip-flop -> latch
+    -> latch on one clock): setup and hold checks from our constraint tables, clock-to-Q from our
+    tables, and the minimum pulse width checks on every clock pin."""
+    if not SEQ:
+        pytest.skip("no latch or flip-flop in cells.CELLS")
+    out = _sta_seq(ch.lib_path(corner), tmp_path)
+    assert "Error" not in out and "Warning" not in out, out[-3000:]
+    assert out.count("slack (MET)") >= 2 and "VIOLATED" not in out, out[-3000:]
+    assert "library setup time" in out and "library hold time" in out, out[-3000:]
+    used = set(re.findall(r"\((es12t_\w+)\)", out))
+    assert set(SEQ) <= used, (used, SEQ)
+    # the pulse-width checks come from our min_pulse_width tables
+    assert "required pulse width" in out, out[-2000:]
+
+
+def test_sequential_entries(char):
+    """ff / latch groups, clock pins, every arc of cells.seq_arcs() in Liberty form, 7 x 7 clock-to-Q
+    tables growing with load, 3 x 3 setup / hold tables whose setup + hold per data direction (the
+    window a data edge must avoid) is positive, pulse widths between 0 and 2 ns, a leakage value
+    per state."""
+    for c in CORNERS:
+        text = char["libs"][c].read_text()
+        for n in SEQ:
+            s = cells.CELLS[n]
+            cell = L.read_cell(char["libs"][c], n, text)
+            r = s.seq
+            act = (1 if r.get("edge", "rising") == "rising" else 0) if s.kind == "ff" else r["active"]
+            clk_expr = r["clock"] if act else "!" + r["clock"]
+            if s.kind == "ff":
+                g = cell.sub("ff")[0]
+                assert g.args == ["IQ", "IQN"] and g.attrs == {"clocked_on": clk_expr, "next_state": r["d"]}
+            else:
+                g = cell.sub("latch")[0]
+                assert g.args == ["IQ", "IQN"] and g.attrs == {"data_in": r["d"], "enable": clk_expr}
+            pins = {p.args[0]: p for p in cell.sub("pin")}
+            assert pins[r["clock"]].attrs["clock"] == "true" and pins[r["d"]].attrs["clock"] == "false"
+            assert pins[r["q"]].attrs["function"] == "IQ"
+            got = sorted(((p.args[0], t.attrs.get("related_pin"), t.attrs.get("timing_type"), t.attrs.get("timing_sense"))
+                          for p in cell.sub("pin") for t in p.sub("timing")), key=str)
+            assert got == sorted(ch.liberty_timing(s), key=str), (c, n, got)
+            edge = next(a for a in cells.seq_arcs(s) if a["kind"] == "edge")["edge"]
+            t = L.timing_group_tables(cell, r["q"], r["clock"], f"{edge}_edge")
+            assert set(t) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+            for q, tab in t.items():
+                assert len(tab.index_1) == 7 and all(len(row) == 7 for row in tab.values)
+                assert all(row[k + 1] > row[k] for row in tab.values for k in range(6)), (c, n, q)
+            cap = next(a for a in cells.seq_arcs(s) if a["kind"] == "setup")["edge"]
+            su = L.timing_group_tables(cell, r["d"], r["clock"], f"setup_{cap}")
+            ho = L.timing_group_tables(cell, r["d"], r["clock"], f"hold_{cap}")
+            for q in ("rise_constraint", "fall_constraint"):
+                assert len(su[q].values) == 3 and all(len(row) == 3 for row in su[q].values)
+                for i in range(3):
+                    for j in range(3):
+                        assert -2.0 < su[q].values[i][j] < 2.0 and -2.0 < ho[q].values[i][j] < 2.0, (c, n, q)
+            # a rising (falling) data edge at time t is cleanly captured for t <= -setup and cleanly
+            # left out for t >= hold: both cannot hold at once, so setup + hold > 0 per direction
+            for i in range(3):
+                for j in range(3):
+                    for q in ("rise_constraint", "fall_constraint"):
+                        assert su[q].values[i][j] + ho[q].values[i][j] > 0, (c, n, q, i, j)
+            mpw = L.timing_group_tables(cell, r["clock"], r["clock"], "min_pulse_width")
+            want = {"rise_constraint" if a["level"] == "high" else "fall_constraint"
+                    for a in cells.seq_arcs(s) if a["kind"] == "min_pulse_width"}
+            assert set(mpw) == want, (c, n, set(mpw))
+            assert all(0.0 < v < 2.0 for tab in mpw.values() for v in tab.values), (c, n)
+            states = 8 if s.kind == "ff" else 6
+            assert len(cell.sub("leakage_power")) == states
+            assert all(0.0005 < float(pins[i].attrs["capacitance"]) < 0.05 for i in s.inputs), (c, n)
+
+
+def test_sequential_corners_order(char):
+    """ss slower than tt slower than ff for every sequential cell's clock-to-Q at the same point."""
+    d = {}
+    for c in CORNERS:
+        text = char["libs"][c].read_text()
+        for n in SEQ:
+            s = cells.CELLS[n]
+            edge = next(a for a in cells.seq_arcs(s) if a["kind"] == "edge")["edge"]
+            t = L.timing_group_tables(L.read_cell(char["libs"][c], n, text), s.seq["q"], s.seq["clock"], f"{edge}_edge")
+            d[(c, n)] = t["cell_rise"].values[3][3]
+    for n in SEQ:
+        assert d[("ss", n)] > d[("tt", n)] > d[("ff", n)], n
+
+
 # ------------------------------------------------------------------ tables against re-simulation
-@pytest.mark.parametrize("name", LOGIC)
+@pytest.mark.parametrize("name", LOGIC + SEQ)
 def test_offgrid_resimulation_matches_interpolation(char, offgrid, name):
     r = ch.compare_offgrid(char["libs"]["tt"].read_text(), offgrid)[name]
     errs = ", ".join(f"{q} {e * 100:+.2f} %" for q, e in r["errors"].items())
@@ -159,6 +269,25 @@ def test_damaged_liberty_is_caught(char, offgrid, tmp_path):
     bad.write_text(text.replace(blk, bad_blk))
     r = ch.compare_offgrid(bad.read_text(), offgrid)
     assert r[victim]["bad"] == ["cell_rise"], r[victim]
+    assert all(not v["bad"] for k, v in r.items() if k != victim)
+
+
+def test_damaged_sequential_liberty_is_caught(char, offgrid, tmp_path):
+    """A copy with the flip-flop's clock-to-Q cell_fall scaled by 1.2 fails the off-grid check for that
+    cell only."""
+    if not SEQ:
+        pytest.skip("no latch or flip-flop in cells.CELLS")
+    victim = SEQ[-1]
+    text = char["libs"]["tt"].read_text()
+    blk = L.cell_block(text, victim)
+
+    def scale(m):
+        return m.group(1) + re.sub(r"-?\d+\.\d+", lambda v: f"{float(v.group(0)) * 1.2:.6f}", m.group(2)) + m.group(3)
+
+    bad_blk, n = re.subn(r'(cell_fall \("delay_template_7x7"\) \{.*?values\()(.*?)(\);)', scale, blk, flags=re.S)
+    assert n >= 1
+    r = ch.compare_offgrid(text.replace(blk, bad_blk), offgrid)
+    assert r[victim]["bad"] == ["cell_fall"], r[victim]
     assert all(not v["bad"] for k, v in r.items() if k != victim)
 
 
@@ -231,6 +360,41 @@ def test_pushout_search_on_a_known_function():
     assert r.ctq <= 1.1 * r.ref and r.runs == len(calls) <= 6
     with pytest.raises(ToolError, match="still fails"):
         sq.pushout_search(measure, -0.5, 0.06, 3.0)
+
+
+def test_lockstep_search_on_known_functions():
+    """Search / run_searches on closed-form metrics, several at once: a push-out boundary (clock-to-Q
+    = r (1 + a / (x - x0)) above x0, no capture below) and a level boundary (a glitch decaying in x),
+    each found within tol on the passing side, in a handful of rounds and points."""
+    def make(x):
+        return sq.Tran(None, None, 0.0, 0.0, {}, {"x": x})
+
+    cases = {("p", x0): x0 for x0 in (-0.3, 0.05, 0.41)}
+    searches = []
+    for key, x0 in cases.items():
+        searches.append(sq.Search(key=key, group=("g",), make=make, lo=-0.8, hi=1.0, ref=0.2,
+                                  metric=lambda m, x0=x0: 0.2 * (1 + 0.004 / (m["x"] - x0)) if m["x"] > x0 else None))
+    searches.append(sq.Search(key=("level",), group=("g",), make=make, lo=-1.0, hi=1.0, kind="level",
+                              metric=lambda m: min(1.0, 0.5 * math.exp(-(m["x"] - 0.2) / 0.03))))
+    rounds = []
+
+    def deck_for(g, trans, rnd):          # the "deck" is the round number; no simulator
+        rounds.append(rnd)
+        return rnd
+
+    def run_all(items):                   # the measurements are in the transients' info already
+        return {d: [{} for _ in range(n)] for d, n in items}
+
+    res = sq.run_searches(searches, deck_for, run_all)
+    for s in searches:
+        if s.key[0] == "p":
+            x = s.key[1] + 0.004 / 0.1
+        else:
+            x = 0.2 + 0.03 * math.log(5)
+        r = res[(("g",), s.key)]
+        assert x <= r.offset <= x + s.tol and r.lo < x, (s.key, r, x)
+        assert len(s.pts) <= 16, (s.key, len(s.pts))
+    assert max(rounds) <= 8
 
 
 def test_setup_and_hold_of_a_handwritten_flipflop(tmp_path):

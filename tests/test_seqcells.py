@@ -1,7 +1,6 @@
-"""Sequential cells from the column generator (release 0.1 set, issue 5, in progress): each passes
-DRC in context with both decks, LVS against its hand-written schematic, and a seeded random
-clocked sequence on its extracted R+C netlist at tt and ss; the generator reports what it cannot
-route instead of drawing something wrong."""
+"""Sequential cells from the column generator.  DRC, LVS and the clocked simulation of each cell run
+in the verification loop (tests/test_loop.py) like every other cell; here: their damage tests, and
+the generator refusing what it cannot route instead of drawing something wrong."""
 import gdstk
 import pytest
 
@@ -14,46 +13,7 @@ SEQ = {"es12t_latp_x1": dict(type="latch", clock="GATE", d="D", q="Q", active=1)
        "es12t_tgff_x1": dict(type="ff", clock="CLK", d="D", q="Q")}
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = {}
-    tapc = cells.build("es12t_tap")
-    for n, f in seqcells.SEQ_CELLS.items():
-        d = tmp_path_factory.mktemp(n)
-        c = f()
-        library.write_context(c, tapc, d / "ctx.gds")
-        lib = gdstk.Library("x", unit=1e-6, precision=1e-9)
-        lib.add(c)
-        lib.write_gds(d / "c.gds")
-        out[n] = (d, v.extract(d / "c.gds", n, d / "ext"))
-    return out
-
-
-@pytest.mark.parametrize("name", list(seqcells.SEQ_CELLS))
-def test_drc_in_context(built, name):
-    d, _ = built[name]
-    m = v.magic_drc(d / "ctx.gds", f"{name}__ctx", d)
-    k = v.klayout_drc(d / "ctx.gds", f"{name}__ctx", d)
-    assert m.count == 0, m.rules
-    assert k.count == 0, k.rules
-
-
-@pytest.mark.parametrize("name", list(seqcells.SEQ_CELLS))
-def test_lvs(built, name):
-    d, ext = built[name]
-    r = v.lvs(ext["lvs"], SCHEM / f"{name}.cdl", name, d / "lvs")
-    assert r.match, r.why
-
-
-@pytest.mark.parametrize("name", list(seqcells.SEQ_CELLS))
-@pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_clocked_function_on_extracted_netlist(built, name, corner):
-    d, ext = built[name]
-    r = v.simulate_sequential(ext["rcx"], name, SEQ[name], corner, d / f"sim_{corner}")
-    assert r.ok, r.detail
-
-
-def test_d_and_clock_swapped_on_a_latch_is_caught(built, tmp_path):
+def test_d_and_clock_swapped_on_a_latch_is_caught(tmp_path):
     """The layout's D and GATE pins swapped (labels exchanged on a copy): LVS and the clocked
     simulation both fail."""
     c = seqcells.latch(1)

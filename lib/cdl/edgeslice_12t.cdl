@@ -107,6 +107,95 @@ XMP0 n1 n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 .subckt es12t_tap VGND VPWR
 .ends es12t_tap
 
+* es12t_latp_x1: transmission-gate D latch, transparent while GATE is high; written by hand.
+* Contention-free: the storage loop is closed by a clocked inverter that is off whenever the
+* transmission gate is on, so no node is ever fought over and there is no ratioed keeper.
+* Local clock: ckn = ~GATE, ckp = ~ckn.  D is buffered (db = ~D) so the input is a gate, not a
+* diffusion; Q = ~m is buffered so a load on Q never disturbs the stored node.
+* Sizes (W um, L 0.15): nfet 0.64 (1.5x minimum, for Vt mismatch), pfet 1.20 (P/N 1.9).
+.subckt es12t_latp_x1 D GATE Q VGND VNB VPB VPWR
+XMN0 db D VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP0 db D VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+XMN1 ckn GATE VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP1 ckn GATE VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+XMN2 ckp ckn VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP2 ckp ckn VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+* transmission gate db -> m, on while GATE is high
+XMN3 m ckp db VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP3 m ckn db VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+XMN4 mb m VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP4 mb m VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+* clocked feedback inverter mb -> m, on while GATE is low
+XMN5 m mb sn VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMN6 sn ckn VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP5 m mb sp VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+XMP6 sp ckp VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+XMN7 Q m VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP7 Q m VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+.ends es12t_latp_x1
+
+* es12t_latn_x1: transmission-gate D latch, transparent while GATE_N is low; written by hand.
+* Contention-free: the storage loop is closed by a clocked inverter that is off whenever the
+* transmission gate is on, so no node is ever fought over and there is no ratioed keeper.
+* Local clock: ckn = ~GATE_N, ckp = ~ckn.  D is buffered (db = ~D) so the input is a gate, not a
+* diffusion; Q = ~m is buffered so a load on Q never disturbs the stored node.
+* Sizes (W um, L 0.15): nfet 0.64 (1.5x minimum, for Vt mismatch), pfet 1.20 (P/N 1.9).
+.subckt es12t_latn_x1 D GATE_N Q VGND VNB VPB VPWR
+XMN0 db D VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP0 db D VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+XMN1 ckn GATE_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP1 ckn GATE_N VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+XMN2 ckp ckn VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP2 ckp ckn VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+* transmission gate db -> m, on while GATE_N is low
+XMN3 m ckn db VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP3 m ckp db VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+XMN4 mb m VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP4 mb m VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+* clocked feedback inverter mb -> m, on while GATE_N is high
+XMN5 m mb sn VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMN6 sn ckp VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP5 m mb sp VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+XMP6 sp ckn VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+XMN7 Q m VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP7 Q m VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+.ends es12t_latn_x1
+
+* es12t_tgff_x1: transmission-gate master-slave D flip-flop, rising edge of CLK; written by hand.
+* The reference design the single-phase flip-flops of release 0.2 are measured against.
+* Master transparent while CLK is low, slave while CLK is high; each storage loop is closed by a
+* clocked inverter that is off while its transmission gate is on: no contention, no keeper.
+* Local clock: ckn = ~CLK, ckp = ~ckn (one pair for both latches).  D buffered (db = ~D);
+* Q = ~sb buffered.  Sizes (W um, L 0.15): nfet 0.64 (1.5x minimum), pfet 1.20 (P/N 1.9).
+.subckt es12t_tgff_x1 CLK D Q VGND VNB VPB VPWR
+XMN0 db D VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP0 db D VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+XMN1 ckn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP1 ckn CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+XMN2 ckp ckn VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP2 ckp ckn VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+* master: transmission gate db -> m1 while CLK is low; feedback m1b -> m1 while CLK is high
+XMN3 m1 ckn db VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP3 m1 ckp db VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+XMN4 m1b m1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP4 m1b m1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+XMN5 m1 m1b mn VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMN6 mn ckp VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP5 m1 m1b mp VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+XMP6 mp ckn VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+* slave: transmission gate m1b -> s while CLK is high; feedback sb -> s while CLK is low
+XMN7 s ckp m1b VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP7 s ckn m1b VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+XMN8 sb s VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP8 sb s VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+XMN9 s sb sn VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMN10 sn ckn VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP9 s sb sp VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+XMP10 sp ckp VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+XMN11 Q sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP11 Q sb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+.ends es12t_tgff_x1
+
 * es12t_fill_x1: filler, 1 site(s); no devices, written by hand.
 .subckt es12t_fill_x1 VGND VNB VPB VPWR
 .ends es12t_fill_x1

@@ -356,6 +356,249 @@ module es12t_tap (
 endmodule
 `endcelldefine
 
+// es12t_latp_x1: transmission-gate D latch, transparent while GATE is high
+`celldefine
+module es12t_latp_x1 (
+    Q,
+    D,
+    GATE
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output Q   ;
+    input  D   ;
+    input  GATE;
+    /* verilator lint_off UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+    reg IQ;            // the stored state (Liberty "IQ")
+`ifdef USE_POWER_PINS
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`endif
+`ifndef FUNCTIONAL
+    // toggled by a failing timing check in simulators that evaluate them: IQ becomes x
+    /* verilator lint_off UNDRIVEN */
+    reg notifier;
+    /* verilator lint_on UNDRIVEN */
+    reg notified;
+`endif
+    // a latch by design: exempt this block from Verilator's latch-inference lint
+    /* verilator lint_off LATCH */
+    always @(GATE or D
+`ifdef USE_POWER_PINS
+             or pwrgood
+`endif
+`ifndef FUNCTIONAL
+             or notifier
+`endif
+             ) begin
+`ifdef USE_POWER_PINS
+        if (pwrgood !== 1'b1) IQ = 1'bx;
+        else
+`endif
+`ifndef FUNCTIONAL
+        if (notifier !== notified) begin notified = notifier; IQ = 1'bx; end
+        else
+`endif
+        if (GATE === 1'b1) IQ = D;                    // transparent
+        else if (GATE !== 1'b0 && IQ !== D) IQ = 1'bx;   // enable unknown
+    end
+    /* verilator lint_on LATCH */
+`ifdef USE_POWER_PINS
+    assign Q = pwrgood ? IQ : 1'bx;
+`else
+    assign Q = IQ;
+`endif
+`ifndef FUNCTIONAL
+    specify
+        (posedge GATE => (Q +: D)) = (0:0:0, 0:0:0);
+        (D +=> Q) = (0:0:0, 0:0:0);
+`ifndef __ICARUS__
+        $setuphold(negedge GATE, posedge D, 0:0:0, 0:0:0, notifier);
+        $setuphold(negedge GATE, negedge D, 0:0:0, 0:0:0, notifier);
+        $width(posedge GATE, 0:0:0, 0, notifier);
+`endif
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+// es12t_latn_x1: transmission-gate D latch, transparent while GATE_N is low
+`celldefine
+module es12t_latn_x1 (
+    Q,
+    D,
+    GATE_N
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output Q     ;
+    input  D     ;
+    input  GATE_N;
+    /* verilator lint_off UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    input  VPWR  ;
+    input  VGND  ;
+    input  VPB   ;
+    input  VNB   ;
+`else
+    supply1 VPWR  ;
+    supply0 VGND  ;
+    supply1 VPB   ;
+    supply0 VNB   ;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+    reg IQ;            // the stored state (Liberty "IQ")
+`ifdef USE_POWER_PINS
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`endif
+`ifndef FUNCTIONAL
+    // toggled by a failing timing check in simulators that evaluate them: IQ becomes x
+    /* verilator lint_off UNDRIVEN */
+    reg notifier;
+    /* verilator lint_on UNDRIVEN */
+    reg notified;
+`endif
+    // a latch by design: exempt this block from Verilator's latch-inference lint
+    /* verilator lint_off LATCH */
+    always @(GATE_N or D
+`ifdef USE_POWER_PINS
+             or pwrgood
+`endif
+`ifndef FUNCTIONAL
+             or notifier
+`endif
+             ) begin
+`ifdef USE_POWER_PINS
+        if (pwrgood !== 1'b1) IQ = 1'bx;
+        else
+`endif
+`ifndef FUNCTIONAL
+        if (notifier !== notified) begin notified = notifier; IQ = 1'bx; end
+        else
+`endif
+        if (GATE_N === 1'b0) IQ = D;                    // transparent
+        else if (GATE_N !== 1'b1 && IQ !== D) IQ = 1'bx;   // enable unknown
+    end
+    /* verilator lint_on LATCH */
+`ifdef USE_POWER_PINS
+    assign Q = pwrgood ? IQ : 1'bx;
+`else
+    assign Q = IQ;
+`endif
+`ifndef FUNCTIONAL
+    specify
+        (negedge GATE_N => (Q +: D)) = (0:0:0, 0:0:0);
+        (D +=> Q) = (0:0:0, 0:0:0);
+`ifndef __ICARUS__
+        $setuphold(posedge GATE_N, posedge D, 0:0:0, 0:0:0, notifier);
+        $setuphold(posedge GATE_N, negedge D, 0:0:0, 0:0:0, notifier);
+        $width(negedge GATE_N, 0:0:0, 0, notifier);
+`endif
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+// es12t_tgff_x1: transmission-gate master-slave D flip-flop, rising edge
+`celldefine
+module es12t_tgff_x1 (
+    Q,
+    CLK,
+    D
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output Q   ;
+    input  CLK ;
+    input  D   ;
+    /* verilator lint_off UNUSEDSIGNAL */
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+    reg IQ;            // the stored state (Liberty "IQ")
+`ifdef USE_POWER_PINS
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`endif
+`ifndef FUNCTIONAL
+    // toggled by a failing timing check in simulators that evaluate them: IQ becomes x
+    /* verilator lint_off UNDRIVEN */
+    reg notifier;
+    /* verilator lint_on UNDRIVEN */
+    reg notified;
+`endif
+    always @(posedge CLK
+`ifdef USE_POWER_PINS
+             or negedge pwrgood
+`endif
+`ifndef FUNCTIONAL
+             or posedge notifier or negedge notifier
+`endif
+             ) begin
+`ifdef USE_POWER_PINS
+        if (pwrgood !== 1'b1) IQ <= 1'bx;
+        else
+`endif
+`ifndef FUNCTIONAL
+        if (notifier !== notified) begin notified <= notifier; IQ <= 1'bx; end
+        else
+`endif
+        if (CLK === 1'b1) IQ <= D;
+        else if (IQ !== D) IQ <= 1'bx;   // an edge to or from x
+    end
+`ifdef USE_POWER_PINS
+    assign Q = pwrgood ? IQ : 1'bx;
+`else
+    assign Q = IQ;
+`endif
+`ifndef FUNCTIONAL
+    specify
+        (posedge CLK => (Q +: D)) = (0:0:0, 0:0:0);
+`ifndef __ICARUS__
+        $setuphold(posedge CLK, posedge D, 0:0:0, 0:0:0, notifier);
+        $setuphold(posedge CLK, negedge D, 0:0:0, 0:0:0, notifier);
+        $width(posedge CLK, 0:0:0, 0, notifier);
+        $width(negedge CLK, 0:0:0, 0, notifier);
+`endif
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
 // es12t_fill_x1: filler, 1 site
 `celldefine
 module es12t_fill_x1 (

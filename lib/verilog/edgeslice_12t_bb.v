@@ -242,6 +242,96 @@ module es12t_tap (
 `endif
 endmodule
 
+// es12t_latp_x1: transmission-gate D latch, transparent while GATE is high
+(* blackbox *)
+module es12t_latp_x1 (
+    Q,
+    D,
+    GATE
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output Q   ;
+    input  D   ;
+    input  GATE;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+endmodule
+
+// es12t_latn_x1: transmission-gate D latch, transparent while GATE_N is low
+(* blackbox *)
+module es12t_latn_x1 (
+    Q,
+    D,
+    GATE_N
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output Q     ;
+    input  D     ;
+    input  GATE_N;
+`ifdef USE_POWER_PINS
+    input  VPWR  ;
+    input  VGND  ;
+    input  VPB   ;
+    input  VNB   ;
+`else
+    supply1 VPWR  ;
+    supply0 VGND  ;
+    supply1 VPB   ;
+    supply0 VNB   ;
+`endif
+endmodule
+
+// es12t_tgff_x1: transmission-gate master-slave D flip-flop, rising edge
+(* blackbox *)
+module es12t_tgff_x1 (
+    Q,
+    CLK,
+    D
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output Q   ;
+    input  CLK ;
+    input  D   ;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB ;
+    input  VNB ;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB ;
+    supply0 VNB ;
+`endif
+endmodule
+
 // es12t_fill_x1: filler, 1 site
 (* blackbox *)
 module es12t_fill_x1 (

@@ -1,0 +1,132 @@
+"""The flip-flop bench (issue 5, edgeslice/ffbench.py): a reduced run (tt, es12t_tgff_x1 against the kit's
+dfxtp_1 extracted from the kit GDS at run time, data activity 0 / 10 / 100 %) must give sane figures, and
+the committed reports/flipflops.md (written by `make ffbench`) must have the bench's format."""
+import re
+
+import pytest
+
+from edgeslice import ffbench as fb, library, spice, tools
+from edgeslice.tools import ToolError
+
+OURS, KIT = "es12t_tgff_x1", fb.PAIRS["es12t_tgff_x1"]
+
+
+@pytest.fixture(scope="module")
+def quick(tmp_path_factory):
+    out = tmp_path_factory.mktemp("ffbench")
+    res = fb.run(fb.Plan.quick(), out, jobs=tools.cores(), quiet=True)
+    fb.write(res, out / "flipflops.md", out / "flipflops_energy.png")
+    return res, out
+
+
+def test_both_flops_are_functional(quick):
+    res, _ = quick
+    for n in (OURS, KIT):
+        r = res["tt"][n]
+        assert r["functional"], {a: e["bad_cycles"] for a, e in r["energy"].items()}
+
+
+def test_energy_grows_with_activity_and_splits(quick):
+    res, _ = quick
+    for n in (OURS, KIT):
+        e = res["tt"][n]["energy"]
+        acts = sorted(e)
+        tot = [e[a]["total"] for a in acts]
+        assert all(x < y for x, y in zip(tot, tot[1:])), (n, tot)
+        assert e[0]["data"] == pytest.approx(0, abs=0.5)        # no data edge, only leakage
+        assert e[100]["data"] > 5 * e[10]["data"] > 0
+        clk = [e[a]["clk"] for a in acts]                        # the clock share does not depend on D
+        assert max(clk) - min(clk) < 0.05 * max(clk)
+        for a in acts:
+            assert e[a]["total"] == pytest.approx(e[a]["clk"] + e[a]["data"] + e[a]["cell"])
+            assert 10 < e[a]["cell"] < 500 and 10 < e[a]["clk"] < 200
+
+
+def test_timing_is_positive_and_consistent(quick):
+    res, _ = quick
+    for n in (OURS, KIT):
+        t = res["tt"][n]["timing"]
+        for s in ("r", "f"):
+            assert 0.05 < t[f"cq_{s}"] < 1.5
+            assert t[f"dq_{s}"] == pytest.approx(t[f"dc_{s}"] + t[f"cq_{s}"])
+            # the minimum of D-to-Q: no swept point is faster
+            assert min(dq for _, dq in t[f"curve_{s}"]) == pytest.approx(t[f"dq_{s}"])
+        assert t["dq_worst"] == max(t["dq_r"], t["dq_f"]) > 0
+
+
+def test_pin_capacitance_is_plausible(quick):
+    res, _ = quick
+    for n in (OURS, KIT):
+        assert 1.0 < res["tt"][n]["c_clk"] < 8.0
+        assert 1.0 < res["tt"][n]["c_d"] < 8.0
+    lib = fb.kit_liberty_pin_cap(KIT, "CLK", "tt")
+    if lib is not None:     # the method against the kit's own characterisation
+        assert 0.75 * lib < res["tt"][KIT]["c_clk"] < 1.35 * lib
+
+
+def test_leakage_area_and_slopes(quick):
+    res, _ = quick
+    for n in (OURS, KIT):
+        lk = res["tt"][n]["leak"]
+        assert lk["states"] == 8 and 0 < lk["min"] <= lk["mean"] <= lk["max"] < 1e5    # pW
+    a = res["_meta"]["areas"]
+    assert a[KIT] == pytest.approx(7.36 * 2.72, rel=1e-3)
+    assert a[OURS] > 0 and round(a[OURS] / 4.08 / 0.46, 3) % 1 == 0
+    fo3 = res["tt"]["_fo3"]
+    for n in (OURS, KIT):
+        for tr, ref in zip(res["tt"][n]["tr_ck"], (fo3["tr_r"], fo3["tr_f"])):
+            assert 0.5 * ref < tr < 1.5 * ref     # FO3-like slope at the clock pin
+
+
+def _headers(text):
+    return [l for l in text.splitlines() if l.startswith("| cell |") or l.startswith("| figure |")]
+
+
+def test_quick_report_has_the_format(quick):
+    _, out = quick
+    text = (out / "flipflops.md").read_text()
+    for s in fb.SECTIONS[:4] + fb.SECTIONS[5:]:
+        assert s in text
+    assert fb.H_FF in text and fb.H_HEAD in text
+    assert (out / "flipflops_energy.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_committed_report_matches_the_format():
+    rep = library.ROOT / "reports" / "flipflops.md"
+    png = library.ROOT / "reports" / "flipflops_energy.png"
+    assert rep.exists() and png.exists(), "run make ffbench"
+    text = rep.read_text()
+    for s in fb.SECTIONS:
+        assert s in text, s
+    assert fb.H_FF in text and fb.H_LATCH in text and fb.H_HEAD in text
+    for c in fb.CORNER_LIST:
+        assert text.count(f"### {fb.CORNER_TITLE[c]}") == 3       # flip-flops, latches, energy
+    for o, k in fb.PAIRS.items():
+        for n in (o, k):
+            rows = [l for l in text.splitlines() if l.startswith(f"| {fb._short(n)} |")]
+            assert len(rows) == 2 * len(fb.CORNER_LIST), n      # timing table + energy table per corner
+            assert not any("| NO |" in l for l in rows), n
+    energy_rows = [l for l in text.splitlines() if re.match(r"\| (es12t_\S+|hd \S+) \| [0-9.]+ \(", l)]
+    assert len(energy_rows) == len(fb.CORNER_LIST) * 2 * len(fb.PAIRS)
+    for l in energy_rows:
+        assert len(re.findall(r"[0-9.]+ \([0-9.]+ / [0-9.]+ / [0-9.]+\)", l)) == len(fb.ACTIVITIES)
+    assert not re.search(r"(/work/|/home/|/opt/|/tmp/)", text)
+    assert b"Software" not in png.read_bytes()[:4096]
+
+
+def test_bad_input_is_a_one_line_error(tmp_path):
+    with pytest.raises(ToolError, match="es12t_inv_x1.*not a benched cell"):
+        fb.prepare(tmp_path, ["es12t_inv_x1"])
+    bad = tmp_path / "x.raw"
+    bad.write_text("garbage\n")
+    with pytest.raises(ToolError, match=re.escape(str(bad))):
+        fb._last_values(bad)
+    with pytest.raises(ValueError, match="activity 30"):
+        fb.n_cycles(30)
+
+
+def test_reduced_models_hold_the_kit_devices(tmp_path):
+    text = fb.models_file("tt", tmp_path).read_text()
+    for d in ("nfet_01v8__", "pfet_01v8__", "pfet_01v8_hvt__", "all.spice"):
+        assert d in text
+    assert spice.CORNERS["tt"][0] in text

@@ -1,7 +1,8 @@
 # edgeslice
 
 ```sh
-make        # set up .venv, build every cell, run the whole verification loop, print the per-cell table
+make        # set up .venv, build every cell, regenerate the views, run the verification loop,
+            # characterise (Liberty), write the datasheets; prints the per-cell table
 make test   # the test suite (tests/), including the damage tests
 ```
 
@@ -18,10 +19,12 @@ contention nodes, no ratioed keepers.
 | where | what |
 |---|---|
 | `build/gds/<cell>.gds`, `build/gds/edgeslice_12t.gds` | layout of each cell, and of all cells |
-| `build/ctx/<cell>__ctx.gds`, `build/ctx/es12t_array.gds` | each cell between two tap cells; the abutment array (4 rows, alternate rows mirrored, every cell next to itself and its neighbours) |
+| `build/ctx/<cell>__ctx.gds`, `build/ctx/es12t_array.gds` | each cell between two tap cells; the abutment array (4 rows, alternate rows mirrored about x, alternate cells about y, every cell next to itself and its neighbours, taps at the table's pitch) |
 | `build/results/<cell>.json` | every check's figures |
 | `build/report.md` (also printed) | the per-cell table: sites, area, Magic DRC, KLayout DRC, LVS, function at tt and ss, XOR margin to the nearest kit cell |
 | `build/png/<cell>.png` | a picture of each cell (KLayout) |
+| `lib/lib/edgeslice_12t__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`, `reports/vs_kit.md` (committed) | Liberty from our ngspice characterisation of the extracted netlists; our cells against sky130_fd_sc_hd |
+| `lib/datasheets/<cell>.md` (committed) | one page per cell: function, pins, size, layout picture, figures per corner, the nearest kit cell |
 | `lib/cdl/edgeslice_12t.cdl` (committed) | the hand-written schematics of all cells, concatenated |
 | `lib/verilog/edgeslice_12t.v`, `edgeslice_12t_bb.v` (committed) | functional/timing models (`USE_POWER_PINS` for power ports, `FUNCTIONAL` drops `specify`) and blackboxes, from the cell Specs |
 | `lib/lef/es12t_site.lef`, `lib/lef/edgeslice_12t.lef` (committed) | the site (from the template) and the cell abstracts (Magic `lef write` of the built layout) |
@@ -34,7 +37,8 @@ Nothing under `build/` is committed (GDS, extracted netlists and reports are reb
 ## How it is built
 
 Data flows one way: `rules/sky130.yaml` -> `edgeslice/primitives.py` -> `edgeslice/template.py` ->
-`edgeslice/cells.py` -> views (`edgeslice/views.py`) and checks (`edgeslice/verification.py`, `edgeslice/loop.py`).
+`edgeslice/cells.py` (and `cellgen.py` / `seqcells.py`) -> views (`views.py`, `verilog.py`, `lef.py`,
+`characterisation.py`, `datasheet.py`) and checks (`verification.py`, `loop.py`) -> flow (`flow.py`).
 
 - **Rule table** `rules/sky130.yaml`: every value the layout code uses, with the kit rule it comes from
   (`poly.2`, `licon.5c`, `LU.2` ...), the kit value, ours, where the kit value was read and why ours was
@@ -45,8 +49,8 @@ Data flows one way: `rules/sky130.yaml` -> `edgeslice/primitives.py` -> `edgesli
   arrays, poly contacts with npc, via stacks li1 -> met3, n- and p-taps, pins (drawing + pin + label),
   the cell outline on areaid.sc (81/4) and prBoundary (235/4).
 - **Template**: SITE `es12t`, 0.46 x 4.08 um (12 met1 tracks of 0.34 um), met1 rails 0.48 um centred on
-  the cell edges, nwell above y = 1.84 um, full-width nsdm/psdm bands so any two cells abut and mirrored
-  rows share a rail. Signal pins are on li1, each with an mcon landing on an li1 track (x = 0.23 + 0.46 i)
+  the cell edges, nwell above y = 1.84 um, full-width nsdm/psdm bands running 0.19 um past the row edge
+  so any two cells abut (also mirrored about y) and mirrored rows share a rail. Signal pins are on li1, each with an mcon landing on an li1 track (x = 0.23 + 0.46 i)
   and a met1 track (y = 0.17 + 0.34 j). Cells carry no taps; `es12t_tap` ties the wells, one every
   27.6 um or less (`latchup.tap_pitch`, from LU.2/LU.3 15 um).
 - **Device sizes**: nfet 0.84 um and pfet 1.68 um per finger, L = 0.15 um (2x minimum width for Vt
@@ -59,20 +63,34 @@ Magic DRC `drc(full)` and the kit's KLayout deck `sky130A_mr.drc` (feol, beol, o
 between two tap cells, and once on the abutment array; Magic extraction (LVS netlist, and R+C via
 extresist for simulation); netgen LVS against `schematics/<cell>.cdl` (written by hand from the circuit,
 never from the layout); ngspice on the extracted R+C netlist at tt 25 C 1.80 V and ss 100 C 1.60 V
-comparing every input state with the cell's Boolean function (cells without logic: a supply DC test);
+comparing every input state with the cell's Boolean function; latches and flip-flops get a seeded random
+clocked sequence; ties hold their level at 20 uA; decaps show capacitance and leakage; taps and fillers
+short nothing (supply DC);
 a KLayout XOR of diff, tap, poly, licon1, li1, mcon and met1 against every sky130_fd_sc_hd cell in
 all 8 orientations, which must leave at least 25 % of our drawn area different, in 3 or more shapes.
 The tap cell's LVS is that of a tap | inv_x1 | tap row: the taps alone must tie the inverter's VPB
 to VPWR and VNB to VGND.
 
-## Cells (release 0.1, in progress)
+## Cells (release 0.1)
+
+Each cell ships a hand-written CDL (`schematics/`, concatenated in `lib/cdl/`), a Verilog model with
+`specify` (`lib/verilog/`), a LEF abstract (`lib/lef/`), Liberty at tt/ss/ff from our own ngspice
+characterisation (`lib/lib/`, `make lib`) and a datasheet (`lib/datasheets/<cell>.md`).
 
 | cell | sites | area um^2 | what |
 |---|---|---|---|
-| es12t_inv_x1 | 3 | 5.630 | inverter, 1 finger |
-| es12t_inv_x2 | 4 | 7.507 | inverter, 2 fingers |
-| es12t_inv_x4 | 6 | 11.261 | inverter, 4 fingers |
-| es12t_tap | 1 | 1.877 | well and substrate ties |
+| es12t_inv_x1 / x2 / x4 | 3 / 4 / 6 | 5.630 / 7.507 / 11.261 | inverter, 1 / 2 / 4 fingers of nfet 0.84 + pfet 1.68 |
+| es12t_clkbuf_x2 / x4 / x8 | 7 / 9 / 14 | 13.138 / 16.891 / 26.275 | clock buffer, two stages, P/N 2.6 for balanced edges |
+| es12t_tiehi / es12t_tielo | 3 | 5.630 | tie cells; output is a drain, no gate on a rail |
+| es12t_tap | 1 | 1.877 | well and substrate ties, at most 27.6 um apart |
+| es12t_fill_x1 / x2 / x4 | 1 / 2 / 4 | 1.877 / 3.754 / 7.507 | fillers |
+| es12t_decap_x4 / x8 | 4 / 8 | 7.507 / 15.014 | cross-coupled decaps, 12 / 35 fF (tt) |
+| es12t_latp_x1 / es12t_latn_x1 | 20 | 37.536 | transmission-gate latches, clocked feedback (no contention) |
+| es12t_tgff_x1 | 27 | 50.674 | transmission-gate master-slave flip-flop, rising edge |
+
+The latches and the flip-flop are drawn by the column generator (`edgeslice/cellgen.py`): columns
+of contacts and gates on site centres, li1 vertical in the columns, met1 horizontal on met1 tracks,
+and a backtracking search that gives each net a track.
 
 ## Block flow: the edgeslice12t platform and es_block (`make block`)
 

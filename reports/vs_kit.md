@@ -8,27 +8,48 @@ Leakage: cell_leakage_power (mean over input states).
 
 | cell | area um^2 | rise delay ps | fall delay ps | rise tr ps | fall tr ps | input cap fF | leakage pW | internal energy fJ | max cap fF |
 |---|---|---|---|---|---|---|---|---|---|
-| es12t_inv_x1 | 5.63 | 87.6 | 72.9 | 71.3 | 52.5 | 3.39 | 195.30 | 4.83 | 296 |
+| es12t_inv_x1 | 5.63 | 87.6 | 72.9 | 71.2 | 52.5 | 3.39 | 195.30 | 4.83 | 296 |
 | hd inv_1 | 3.75 | 113.9 | 80.6 | 94.2 | 58.1 | 2.30 | 5.33 | 2.75 | 181 |
 | ratio ours/kit | 1.50 | 0.77 | 0.91 | 0.76 | 0.90 | 1.47 | 36.66 | 1.76 | 1.63 |
-| es12t_inv_x2 | 7.51 | 65.6 | 54.2 | 48.7 | 36.8 | 6.58 | 390.60 | 6.87 | 576 |
+| es12t_inv_x2 | 7.51 | 65.5 | 54.1 | 48.7 | 36.8 | 6.58 | 390.60 | 6.87 | 576 |
 | hd inv_2 | 3.75 | 87.0 | 54.9 | 60.0 | 38.9 | 4.46 | 4.25 | 3.97 | 331 |
-| ratio ours/kit | 2.00 | 0.75 | 0.99 | 0.81 | 0.95 | 1.47 | 91.95 | 1.73 | 1.74 |
-| es12t_inv_x4 | 11.26 | 57.0 | 47.5 | 39.5 | 29.8 | 12.79 | 781.20 | 13.48 | 1090 |
+| ratio ours/kit | 2.00 | 0.75 | 0.99 | 0.81 | 0.95 | 1.48 | 91.95 | 1.73 | 1.74 |
+| es12t_inv_x4 | 11.26 | 57.0 | 47.4 | 39.5 | 29.8 | 12.80 | 781.18 | 13.48 | 1090 |
 | hd inv_4 | 6.26 | 75.1 | 42.0 | 46.5 | 30.4 | 9.00 | 4.46 | 7.99 | 563 |
 | ratio ours/kit | 1.80 | 0.76 | 1.13 | 0.85 | 0.98 | 1.42 | 175.05 | 1.69 | 1.94 |
-| es12t_clkbuf_x2 | 13.14 | 108.2 | 116.5 | 38.7 | 35.2 | 3.25 | 585.86 | 19.79 | 576 |
+| es12t_clkbuf_x2 | 13.14 | 108.2 | 116.5 | 38.7 | 35.2 | 3.25 | 585.85 | 19.79 | 576 |
 | hd clkbuf_2 | 5.00 | 138.8 | 145.6 | 65.5 | 48.6 | 2.18 | 4.15 | 13.12 | 281 |
 | ratio ours/kit | 2.62 | 0.78 | 0.80 | 0.59 | 0.72 | 1.49 | 141.05 | 1.51 | 2.05 |
-| es12t_clkbuf_x4 | 16.89 | 126.2 | 137.7 | 33.6 | 31.8 | 3.14 | 976.44 | 35.25 | 1090 |
+| es12t_clkbuf_x4 | 16.89 | 126.2 | 137.7 | 33.6 | 31.8 | 3.14 | 976.46 | 35.25 | 1090 |
 | hd clkbuf_4 | 7.51 | 152.6 | 167.0 | 48.5 | 39.2 | 2.11 | 4.60 | 22.32 | 517 |
-| ratio ours/kit | 2.25 | 0.83 | 0.82 | 0.69 | 0.81 | 1.49 | 212.23 | 1.58 | 2.11 |
-| es12t_clkbuf_x8 | 26.28 | 120.7 | 134.9 | 30.4 | 29.2 | 6.11 | 1952.90 | 68.25 | 2010 |
+| ratio ours/kit | 2.25 | 0.83 | 0.82 | 0.69 | 0.81 | 1.49 | 212.24 | 1.58 | 2.11 |
+| es12t_clkbuf_x8 | 26.28 | 120.7 | 134.9 | 30.4 | 29.2 | 6.11 | 1952.87 | 68.25 | 2010 |
 | hd clkbuf_8 | 13.76 | 137.4 | 158.8 | 37.5 | 31.5 | 3.92 | 7.19 | 42.31 | 909 |
-| ratio ours/kit | 1.91 | 0.88 | 0.85 | 0.81 | 0.93 | 1.56 | 271.62 | 1.61 | 2.21 |
+| ratio ours/kit | 1.91 | 0.88 | 0.85 | 0.81 | 0.93 | 1.56 | 271.61 | 1.61 | 2.21 |
+
+## Latches and flip-flop
+
+Clock-to-Q at clock slew 0.1 ns and load 10 fF; setup and hold at clock and data slew 0.1 ns
+(rise / fall: rising / falling data); minimum pulse width: the larger of high and low at clock
+slew 0.1 ns; clock energy: the mean of the clock pin's rise_power and fall_power (Q unchanged).
+Ours are defined in our Liberty header (10 % clock-to-Q push-out; a latch's hold by a 10 % of VDD
+disturbance of Q); the kit's constraint groups carry `violation_delay_degrade_pct : 10`.
+
+| cell | area um^2 | clk-Q rise ps | clk-Q fall ps | setup rise ps | setup fall ps | hold rise ps | hold fall ps | min pulse ps | clock cap fF | D cap fF | clock energy fJ | leakage pW |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| es12t_tgff_x1 | 50.67 | 319.2 | 350.5 | 90.8 | 49.8 | -45.6 | 3.7 | 202.2 | 2.68 | 2.75 | 35.63 | 581.79 |
+| hd dfxtp_1 | 20.02 | 367.7 | 340.7 | 58.7 | 121.8 | -35.4 | -64.1 | 323.0 | 1.79 | 1.68 | 19.92 | 8.44 |
+| ratio ours/kit | 2.53 | 0.87 | 1.03 | 1.55 | 0.41 | - | - | 0.63 | 1.50 | 1.64 | 1.79 | 68.94 |
+| es12t_latp_x1 | 37.54 | 272.6 | 276.9 | 28.9 | 144.9 | -9.7 | -95.3 | 128.9 | 2.74 | 2.88 | 22.36 | 454.65 |
+| hd dlxtp_1 | 15.01 | 370.1 | 314.9 | 194.2 | 34.7 | -181.3 | -23.6 | 297.9 | 1.75 | 1.77 | 13.32 | 7.93 |
+| ratio ours/kit | 2.50 | 0.74 | 0.88 | 0.15 | 4.17 | - | - | 0.43 | 1.56 | 1.62 | 1.68 | 57.35 |
+| es12t_latn_x1 | 37.54 | 272.7 | 306.2 | 115.3 | 88.9 | -80.8 | -67.6 | 185.5 | 2.75 | 2.88 | 21.99 | 454.65 |
+| hd dlxtn_1 | 15.01 | 459.8 | 304.6 | 153.6 | 132.4 | -143.8 | -118.4 | 266.6 | 1.75 | 1.80 | 13.56 | 8.12 |
+| ratio ours/kit | 2.50 | 0.59 | 1.01 | 0.75 | 0.67 | - | - | 0.70 | 1.58 | 1.60 | 1.62 | 55.96 |
 
 Our cells use standard-Vt nfet_01v8 / pfet_01v8 only (README, design goal), sized 2x minimum
-for mismatch; the kit's devices per cell (from its SPICE netlist, read at run time) are listed below.
+for mismatch (latches and flip-flop: 1.5x); the kit's devices per cell (from its SPICE netlist, read at
+run time) are listed below.
 Where the kit pulls up with pfet_01v8_hvt, its off-state leakage is far lower than ours, which
 is most of the leakage ratio.
 
@@ -38,3 +59,6 @@ is most of the leakage ratio.
 - hd clkbuf_2 devices: nfet_01v8, pfet_01v8_hvt.
 - hd clkbuf_4 devices: nfet_01v8, pfet_01v8_hvt.
 - hd clkbuf_8 devices: nfet_01v8, pfet_01v8_hvt.
+- hd dfxtp_1 devices: nfet_01v8, pfet_01v8_hvt, special_nfet_01v8.
+- hd dlxtp_1 devices: nfet_01v8, pfet_01v8_hvt, special_nfet_01v8.
+- hd dlxtn_1 devices: nfet_01v8, pfet_01v8_hvt, special_nfet_01v8.

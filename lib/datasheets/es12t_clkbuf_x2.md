@@ -21,7 +21,7 @@ Characterised from the extracted R+C netlist (`lib/lib/`), at input slew 100 ps 
 
 | corner | cell | rise delay ps | fall delay ps | rise tr ps | fall tr ps | input cap fF | leakage pW |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | es12t_clkbuf_x2 | 108.2 | 116.5 | 38.7 | 35.2 | 3.25 | 585.9 |
+| tt_025C_1v80 | es12t_clkbuf_x2 | 108.2 | 116.5 | 38.7 | 35.2 | 3.25 | 585.8 |
 | tt_025C_1v80 | hd clkbuf_2 | 138.8 | 145.6 | 65.5 | 48.6 | 2.18 | 4.2 |
 | ss_100C_1v60 | es12t_clkbuf_x2 | 166.9 | 176.3 | 60.1 | 56.9 | 3.26 | 398.8 |
 | ss_100C_1v60 | hd clkbuf_2 | 226.4 | 230.0 | 104.4 | 87.5 | 2.18 | 5118.5 |

@@ -21,11 +21,11 @@ Characterised from the extracted R+C netlist (`lib/lib/`), at input slew 100 ps 
 
 | corner | cell | rise delay ps | fall delay ps | rise tr ps | fall tr ps | input cap fF | leakage pW |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | es12t_clkbuf_x4 | 126.2 | 137.7 | 33.6 | 31.8 | 3.14 | 976.4 |
+| tt_025C_1v80 | es12t_clkbuf_x4 | 126.2 | 137.7 | 33.6 | 31.8 | 3.14 | 976.5 |
 | tt_025C_1v80 | hd clkbuf_4 | 152.6 | 167.0 | 48.5 | 39.2 | 2.11 | 4.6 |
 | ss_100C_1v60 | es12t_clkbuf_x4 | 194.8 | 213.2 | 54.1 | 51.0 | 3.21 | 663.1 |
 | ss_100C_1v60 | hd clkbuf_4 | 255.1 | 268.3 | 81.6 | 67.6 | 2.12 | 6464.4 |
-| ff_n40C_1v95 | es12t_clkbuf_x4 | 89.6 | 99.3 | 25.4 | 24.2 | 3.10 | 837.0 |
+| ff_n40C_1v95 | es12t_clkbuf_x4 | 89.6 | 99.2 | 25.4 | 24.2 | 3.10 | 837.0 |
 | ff_n40C_1v95 | hd clkbuf_4 | 106.8 | 123.4 | 36.0 | 29.0 | 2.14 | 15.8 |
 
 ![delay against load](img/es12t_clkbuf_x4_delay.png)

@@ -23,9 +23,9 @@ Characterised from the extracted R+C netlist (`lib/lib/`), at input slew 100 ps 
 |---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | es12t_clkbuf_x8 | 120.7 | 134.9 | 30.4 | 29.2 | 6.11 | 1952.9 |
 | tt_025C_1v80 | hd clkbuf_8 | 137.4 | 158.8 | 37.5 | 31.5 | 3.92 | 7.2 |
-| ss_100C_1v60 | es12t_clkbuf_x8 | 182.8 | 205.4 | 47.8 | 45.8 | 6.24 | 1321.6 |
+| ss_100C_1v60 | es12t_clkbuf_x8 | 182.7 | 205.4 | 47.8 | 45.8 | 6.24 | 1321.6 |
 | ss_100C_1v60 | hd clkbuf_8 | 226.6 | 252.8 | 62.8 | 53.1 | 3.94 | 10754.7 |
-| ff_n40C_1v95 | es12t_clkbuf_x8 | 87.1 | 98.6 | 23.1 | 22.5 | 5.99 | 1674.0 |
+| ff_n40C_1v95 | es12t_clkbuf_x8 | 87.0 | 98.5 | 23.1 | 22.5 | 5.99 | 1674.0 |
 | ff_n40C_1v95 | hd clkbuf_8 | 96.5 | 118.1 | 28.3 | 23.8 | 3.96 | 31.8 |
 
 ![delay against load](img/es12t_clkbuf_x8_delay.png)

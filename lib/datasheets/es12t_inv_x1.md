@@ -21,9 +21,9 @@ Characterised from the extracted R+C netlist (`lib/lib/`), at input slew 100 ps 
 
 | corner | cell | rise delay ps | fall delay ps | rise tr ps | fall tr ps | input cap fF | leakage pW |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | es12t_inv_x1 | 87.6 | 72.9 | 71.3 | 52.5 | 3.39 | 195.3 |
+| tt_025C_1v80 | es12t_inv_x1 | 87.6 | 72.9 | 71.2 | 52.5 | 3.39 | 195.3 |
 | tt_025C_1v80 | hd inv_1 | 113.9 | 80.6 | 94.2 | 58.1 | 2.30 | 5.3 |
-| ss_100C_1v60 | es12t_inv_x1 | 118.4 | 104.9 | 100.3 | 71.4 | 3.51 | 135.1 |
+| ss_100C_1v60 | es12t_inv_x1 | 118.4 | 104.9 | 100.2 | 71.3 | 3.51 | 135.1 |
 | ss_100C_1v60 | hd inv_1 | 153.2 | 127.3 | 140.8 | 98.8 | 2.24 | 4026.4 |
 | ff_n40C_1v95 | es12t_inv_x1 | 69.5 | 52.7 | 58.5 | 46.7 | 3.26 | 167.4 |
 | ff_n40C_1v95 | hd inv_1 | 92.7 | 53.2 | 75.0 | 49.4 | 2.30 | 3.1 |

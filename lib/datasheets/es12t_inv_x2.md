@@ -21,11 +21,11 @@ Characterised from the extracted R+C netlist (`lib/lib/`), at input slew 100 ps 
 
 | corner | cell | rise delay ps | fall delay ps | rise tr ps | fall tr ps | input cap fF | leakage pW |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | es12t_inv_x2 | 65.6 | 54.2 | 48.7 | 36.8 | 6.58 | 390.6 |
+| tt_025C_1v80 | es12t_inv_x2 | 65.5 | 54.1 | 48.7 | 36.8 | 6.58 | 390.6 |
 | tt_025C_1v80 | hd inv_2 | 87.0 | 54.9 | 60.0 | 38.9 | 4.46 | 4.2 |
 | ss_100C_1v60 | es12t_inv_x2 | 87.6 | 80.7 | 61.7 | 44.6 | 6.81 | 265.2 |
 | ss_100C_1v60 | hd inv_2 | 116.8 | 90.1 | 87.6 | 54.1 | 4.46 | 4574.5 |
-| ff_n40C_1v95 | es12t_inv_x2 | 51.2 | 35.6 | 41.9 | 33.8 | 6.33 | 334.8 |
+| ff_n40C_1v95 | es12t_inv_x2 | 51.1 | 35.6 | 41.9 | 33.8 | 6.33 | 334.8 |
 | ff_n40C_1v95 | hd inv_2 | 71.1 | 31.6 | 50.6 | 34.6 | 4.47 | 6.2 |
 
 ![delay against load](img/es12t_inv_x2_delay.png)
