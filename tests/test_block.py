@@ -187,11 +187,16 @@ def test_timing(block_run):
     res, base, _ = block_run
     tm = res.timing
     assert tm["ok"], tm["problems"]
+    # with a clock, arrivals from the inputs include the external input delay (io_delay x period,
+    # flow.sta's defaults): the 2 ns bound is on the block's own delay after it
+    import inspect
+    d = inspect.signature(flow.sta).parameters
+    io = d["io_delay"].default * d["period"].default if res.clock else 0.0
     for c in ("tt", "ss"):
         paths = tm["paths"][c]
         assert {f"y[{i}]" for i in range(16)} <= set(paths)
         for o, (mx, mn) in paths.items():
-            assert 0 < mn <= mx < 2.0, (c, o, mn, mx)
+            assert 0 < mn <= mx < io + 2.0, (c, o, mn, mx, io)
     # ss is the slow corner on every path
     for o in tm["paths"]["tt"]:
         assert tm["paths"]["ss"][o][0] > tm["paths"]["tt"][o][0]

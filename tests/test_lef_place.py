@@ -61,7 +61,7 @@ def test_classes_as_the_kit():
     macros = lef.parse_lef(CELL_LEF.read_text())
     for n, s in cells.CELLS.items():
         want = {"logic": "CORE", "tie": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER",
-                "decap": "CORE SPACER"}[s.kind]
+                "decap": "CORE SPACER", "latch": "CORE", "ff": "CORE"}[s.kind]
         assert macros[n].props["CLASS"] == want, n
         uses = {p: (q.direction, q.use) for p, q in macros[n].pins.items()}
         for i in s.inputs:
