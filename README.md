@@ -23,6 +23,7 @@ contention nodes, no ratioed keepers.
 | `build/results/<cell>.json` | every check's figures |
 | `build/report.md` (also printed) | the per-cell table: sites, area, Magic DRC, KLayout DRC, LVS, function at tt and ss, XOR margin to the nearest kit cell |
 | `build/png/<cell>.png` | a picture of each cell (KLayout) |
+| `reports/flipflops.md` (committed, `make ffbench`) | the flip-flop bench: our latches and flip-flop against sky130_fd_sc_hd dfxtp_1, dlxtp_1, dlxtn_1, all extracted from layout |
 | `lib/lib/edgeslice_12t__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`, `reports/vs_kit.md` (committed) | Liberty from our ngspice characterisation of the extracted netlists; our cells against sky130_fd_sc_hd |
 | `lib/datasheets/<cell>.md` (committed) | one page per cell: function, pins, size, layout picture, figures per corner, the nearest kit cell |
 | `lib/cdl/edgeslice_12t.cdl` (committed) | the hand-written schematics of all cells, concatenated |
@@ -88,6 +89,10 @@ characterisation (`lib/lib/`, `make lib`) and a datasheet (`lib/datasheets/<cell
 | es12t_latp_x1 / es12t_latn_x1 | 20 | 37.536 | transmission-gate latches, clocked feedback (no contention) |
 | es12t_tgff_x1 | 27 | 50.674 | transmission-gate master-slave flip-flop, rising edge |
 
+The latches and the flip-flop have `ff` / `latch` groups in the Liberty (clock-to-Q, setup and hold by
+10 % clock-to-Q push-out, min pulse width), Verilog models with `$setuphold` / `$width`, and a check
+that Icarus on the model and ngspice on the extracted netlist give the same Q, bit for bit, over 500
+random clock edges at tt and ss (`tests/test_seq_model_vs_spice.py`).
 The latches and the flip-flop are drawn by the column generator (`edgeslice/cellgen.py`): columns
 of contacts and gates on site centres, li1 vertical in the columns, met1 horizontal on met1 tracks,
 and a backtracking search that gives each net a track.
