@@ -87,15 +87,7 @@ def seq_rows(otext: str, ktext: str, ours: Path, kit: Path) -> tuple[list, list]
     rows, notes = [], []
     keys = ("area", "cq_rise", "cq_fall", "setup_rise", "setup_fall", "hold_rise", "hold_fall", "mpw", "cap_clk",
             "cap_d", "e_clk", "leak")
-    for a, b in SEQ_PAIRS:
-        ca = L.read_cell(ours, a, otext)
-        if ca is None:
-            notes.append(f"- {a}: not in our library yet, skipped.")
-            continue
-        cb = L.read_cell(kit, b, ktext)
-        if cb is None:
-            notes.append(f"- {b}: not in the kit's Liberty, {a} skipped.")
-            continue
+    for a, b, ca, cb in _found(SEQ_PAIRS, ours, kit, otext, ktext, notes):
         fa, fb = seq_figures(ca), seq_figures(cb)
         devs = kit_devices(b)
         if devs:
@@ -106,6 +98,21 @@ def seq_rows(otext: str, ktext: str, ours: Path, kit: Path) -> tuple[list, list]
         rows.append(f"| ratio ours/kit | " + " | ".join(
             f"{fa[k] / fb[k]:.2f}" if fb[k] and k not in ("hold_rise", "hold_fall") else "-" for k in keys) + " |")
     return rows, notes
+
+
+def _found(pairs, ours: Path, kit: Path, otext: str, ktext: str, notes: list):
+    """(ours, kit, our cell group, kit cell group) for each pair present in both libraries; a
+    note for each pair that is skipped."""
+    for a, b in pairs:
+        ca = L.read_cell(ours, a, otext)
+        if ca is None:
+            notes.append(f"- {a}: not in our library yet, skipped.")
+            continue
+        cb = L.read_cell(kit, b, ktext)
+        if cb is None:
+            notes.append(f"- {b}: not in the kit's Liberty, {a} skipped.")
+            continue
+        yield a, b, ca, cb
 
 
 def kit_devices(cell: str) -> list[str]:
@@ -122,15 +129,7 @@ def kit_devices(cell: str) -> list[str]:
 def report(ours: Path, kit: Path) -> str:
     otext, ktext = ours.read_text(), kit.read_text()
     rows, notes = [], []
-    for a, b in PAIRS:
-        ca = L.read_cell(ours, a, otext)
-        if ca is None:
-            notes.append(f"- {a}: not in our library yet, skipped.")
-            continue
-        cb = L.read_cell(kit, b, ktext)
-        if cb is None:
-            notes.append(f"- {b}: not in the kit's Liberty, {a} skipped.")
-            continue
+    for a, b, ca, cb in _found(PAIRS, ours, kit, otext, ktext, notes):
         fa, fb = figures(ca), figures(cb)
         devs = kit_devices(b)
         if devs:
