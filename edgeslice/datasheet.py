@@ -148,6 +148,10 @@ def page(name: str, libs: dict, results: dict | None, pic: str, plot: str | None
             if s:
                 lines.append(f"- {corner}: {s['detail']}")
         lines.append("")
+        if spec.kind == "decap":
+            # the figure is junction and subthreshold current only; say so rather than let 1 fA read as real
+            lines += ["The leakage is junction and subthreshold current only: the kit's BSIM4 models have gate "
+                      "tunnelling off (igcmod = igbmod = 0), so gate-oxide leakage of the decap is not modelled.", ""]
         if kit:
             lines += [f"Nearest sky130_fd_sc_hd cell: {kit} (different row height; not interchangeable).", ""]
     lines += [f"Verification: DRC in context (Magic drc(full), KLayout sky130A_mr.drc), LVS against "

@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -37,6 +38,29 @@ DAMAGES = {   # damage -> the test that must catch it
     "flip-flop master-slave node cut (LVS + simulation)": "test_seqcells.py::test_master_to_slave_cut_is_caught",
     "wrong Verilog model (Icarus testbench)": "test_hdl_views.py::test_testbench_catches_a_wrong_model",
 }
+# library-wide checks -> the tests that make them (all parametrisations must pass)
+LIBRARY_CHECKS = {
+    "committed CDL equals regenerated": "test_views.py::test_committed_cdl_equals_regenerated",
+    "committed Verilog equals regenerated": "test_hdl_views.py::test_committed_verilog_equals_regenerated",
+    "Verilog: Icarus compiles clean": "test_hdl_views.py::test_iverilog_compiles_clean",
+    "Verilog: Verilator lint": "test_hdl_views.py::test_verilator_lint_wall",
+    "committed LEF equals regenerated": "test_lef_place.py::test_committed_lef_equals_regenerated",
+    "LEF pin shapes equal layout pin shapes": "test_lef_place.py::test_committed_lef_agrees_with_layout",
+    "OpenROAD places every cell (check_placement)": "test_lef_place.py::test_openroad_places_every_cell",
+    "committed Liberty equals regenerated (tt/ss/ff)": "test_liberty.py::test_committed_liberty_equals_regenerated",
+    "OpenSTA reads every Liberty and times a path": "test_liberty.py::test_opensta_reads_the_liberty_and_times_a_path",
+    "committed datasheets equal regenerated": "test_datasheets.py::test_datasheet_committed_equals_regenerated",
+    "block: every cell used": "test_block.py::test_every_cell_used_and_no_other",
+    "block: Magic + KLayout DRC zero": "test_block.py::test_drc_clean",
+    "block: LVS match": "test_block.py::test_lvs_match",
+    "block: setup and hold met at tt and ss": "test_block.py::test_timing",
+    "block: gate-level simulation": "test_block.py::test_simulation",
+}
+# per-cell checks that are parametrised by cell name (column -> test)
+CELL_TESTS = {
+    "Lib resim": "test_liberty.py::test_offgrid_resimulation_matches_interpolation",
+    "model=SPICE": "test_seq_model_vs_spice.py::test_icarus_equals_ngspice_bit_for_bit",
+}
 _LOOP = {}
 
 
@@ -60,9 +84,14 @@ def pytest_terminal_summary(terminalreporter):
         for rep in tr.stats.get(key, []):
             if getattr(rep, "when", "call") == "call" or key == "error":
                 out[rep.nodeid.split("tests/")[-1]] = key
+    def verdict(test, cell=None):
+        hits = [v for k, v in out.items() if (k == test and cell is None) or (
+            k.startswith(test + "[") and (cell is None or cell in re.split(r"[\[\]-]", k[len(test):])))]
+        return ("ok" if all(v == "passed" for v in hits) else "FAIL") if hits else "-"
+
     tr.section("edgeslice scoreboard")
     if _LOOP:
-        cols = ("Magic DRC", "KLayout DRC", "LVS", "sim tt", "sim ss", "XOR")
+        cols = ("Magic DRC", "KLayout DRC", "LVS", "sim tt", "sim ss", "XOR") + tuple(CELL_TESTS)
         tr.write_line(f"{'cell':18s} " + " ".join(f"{c:>11s}" for c in cols))
         for name, r in _LOOP["cells"].items():
             vals = [
@@ -72,9 +101,13 @@ def pytest_terminal_summary(terminalreporter):
                 "ok" if (r["sim"].get("tt") or {}).get("ok") else "FAIL",
                 "ok" if (r["sim"].get("ss") or {}).get("ok") else "FAIL",
                 f"{r['xor']['area_frac'] * 100:.0f}%" if r.get("xor") else "FAIL"]
+            vals += [verdict(t, name) for t in CELL_TESTS.values()]
             tr.write_line(f"{name:18s} " + " ".join(f"{v:>11s}" for v in vals))
         a = _LOOP["array"]
         tr.write_line(f"{'es12t_array':18s} {a['magic_drc']['count']:>11d} {a['klayout_drc']['count']:>11d}")
+    for what, test in LIBRARY_CHECKS.items():
+        v = verdict(test)
+        tr.write_line(f"library: {what:54s} {v if v != '-' else 'not run'}")
     for what, test in DAMAGES.items():
         hits = [v for k, v in out.items() if k == test or k.startswith(test + "[")]
         verdict = "caught" if hits and all(v == "passed" for v in hits) else ("MISSED" if hits else "not run")

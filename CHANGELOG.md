@@ -16,3 +16,6 @@
 - Views: CDL, Verilog with specify, LEF from Magic with a pin-shape check, site LEF, Liberty at
   tt/ss/ff from our own ngspice characterisation, datasheets, vs-kit report.
 - OpenROAD platform derived from sky130hd and a routed block using every cell, DRC/LVS clean.
+- Test scoreboard: each cell with each check (DRC, LVS, simulation, XOR, Liberty re-simulation,
+  model against SPICE), the library-wide view and block checks, and each damage caught or missed.
+- Characterisation benchmark figures in the README; decap datasheets say that gate leakage is not modelled.

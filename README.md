@@ -97,6 +97,20 @@ The latches and the flip-flop are drawn by the column generator (`edgeslice/cell
 of contacts and gates on site centres, li1 vertical in the columns, met1 horizontal on met1 tracks,
 and a backtracking search that gives each net a track.
 
+## Liberty (`make lib`)
+
+`edgeslice/characterisation.py` runs ngspice on each cell's Magic-extracted R+C netlist and writes
+`lib/lib/edgeslice_12t__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib` (the kit's corner names): NLDM
+7 x 7 tables (input slew 0.01 .. 1.5 ns x load up to each pin's max_capacitance), pin capacitance, internal
+power, leakage per input state, pg_pins as the kit's; for latches and flip-flops clock-to-Q, setup and hold
+by 10 % clock-to-Q push-out and min pulse width. Every definition is written in each file's header.
+Models: one reduced file per corner holding only the devices we use (checked equal to the full
+`sky130.lib.spice` by `tests/test_liberty.py`), loaded once per deck; decks run in parallel on the usable
+cores. `benchmarks/characterise.py` measures it: 294 ngspice runs for 13 cells x 3 corners in
+128 s on 8 cores (2.3 runs/s) and 445 s on 2 cores (`taskset -c 0,1`, 0.66 runs/s), against targets of
+10 and 30 minutes. Each cell's arc is re-simulated off the table grid and must agree with the table's
+interpolation within 10 %.
+
 ## Block flow: the edgeslice12t platform and es_block (`make block`)
 
 `make block` (needs `FLOW_HOME`, the ORFS `flow` folder) makes an OpenROAD platform from ORFS's sky130hd

@@ -18,6 +18,8 @@ Checked on the extracted R+C netlist by the verification loop:
 - ss: C=11.5 fF (>= 6.4), leakage 0.0208 fA
 - tt: C=12.1 fF (>= 6.4), leakage 0.0364 fA
 
+The leakage is junction and subthreshold current only: the kit's BSIM4 models have gate tunnelling off (igcmod = igbmod = 0), so gate-oxide leakage of the decap is not modelled.
+
 Nearest sky130_fd_sc_hd cell: sky130_fd_sc_hd__decap_4 (different row height; not interchangeable).
 
 Verification: DRC in context (Magic drc(full), KLayout sky130A_mr.drc), LVS against `schematics/es12t_decap_x4.cdl`; see `make` for the per-cell table.

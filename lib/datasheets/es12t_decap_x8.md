@@ -18,6 +18,8 @@ Checked on the extracted R+C netlist by the verification loop:
 - ss: C=33.2 fF (>= 19.2), leakage 0.626 fA
 - tt: C=34.9 fF (>= 19.2), leakage 0.679 fA
 
+The leakage is junction and subthreshold current only: the kit's BSIM4 models have gate tunnelling off (igcmod = igbmod = 0), so gate-oxide leakage of the decap is not modelled.
+
 Nearest sky130_fd_sc_hd cell: sky130_fd_sc_hd__decap_8 (different row height; not interchangeable).
 
 Verification: DRC in context (Magic drc(full), KLayout sky130A_mr.drc), LVS against `schematics/es12t_decap_x8.cdl`; see `make` for the per-cell table.
