@@ -1,6 +1,7 @@
 # CI time (2 cores)
 
 `make test` equivalent (`pytest -q`) on this machine, 2 cores: **12.3 min** wall (268 passed in 738.86s (0:12:18)). CI's limit is 60 minutes.
+A full `bash .ci/run` on a clean clone under `taskset -c 0,1` (venv set up from PyPI included) took **14.7 min** (268 passed in 856.80s; `make test` 880 s), measured 2026-12-16.
 
 | stage (test file) | seconds |
 |---|---|
