@@ -15,7 +15,6 @@ from .template import SW, H
 OUT = library.ROOT / "lib" / "datasheets"
 SLEW, LOAD = 0.1, 0.01          # ns, pF: the comparison point (as reports/vs_kit.md)
 CORNERS = ("tt", "ss", "ff")
-PKG = Path(__file__).resolve().parent
 
 
 def kit_equivalent(name: str) -> str | None:
@@ -53,13 +52,7 @@ def timing_figures(cell: L.LGroup) -> dict | None:
 
 def picture(name: str, gds: Path, out: Path, width: int = 240) -> Path:
     """Layout picture without text (fonts differ between machines; shapes do not)."""
-    lyp = tools.pdk() / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
-    r = tools.run(["klayout", "-zz", "-r", str(PKG / "klayout" / "png.py"), "-rd", f"gds={gds}", "-rd", f"cell={name}",
-                   "-rd", f"lyp={lyp}", "-rd", f"out={out}", "-rd", f"width={width}", "-rd", "text=0"],
-                  what=f"datasheet picture of {name}")
-    if "PNG_OK" not in r.stdout:
-        raise tools.ToolError(f"datasheet picture of {name} failed: {(r.stdout + r.stderr)[-300:]}")
-    return out
+    return tools.layout_png(gds, name, out, width, text=False, what=f"datasheet picture of {name}")
 
 
 def delay_plot(name: str, libs: dict, out: Path) -> Path | None:

@@ -110,33 +110,7 @@ DEFINITIONS = f"""\
 # ------------------------------------------------------------------ models, cells, netlists
 def models_file(corner: str, outdir: Path) -> Path:
     """spice.model_file plus the kit's pfet_01v8_hvt (and with the nfet file special_nfet_01v8)."""
-    section = spice.CORNERS[corner][0]
-    ng = tools.pdk() / "libs.tech" / "ngspice"
-    src = ng / "corners" / f"{section}.spice"
-    if not src.exists():
-        raise ToolError(f"model corner file {src} not found")
-    pat = re.compile(r'^\.include\s+"([^"]+)"', re.I)
-    lines = [f"* reduced sky130 models for edgeslice and sky130_fd_sc_hd cells, corner {section}, from {src.name}",
-             ".param mc_mm_switch=0 mc_pr_switch=0"]
-    found = set()
-    for ln in src.read_text().splitlines():
-        m = pat.match(ln.strip())
-        if not m:
-            continue
-        base = Path(m.group(1)).name
-        dev = next((d for d in KIT_DEVICES if base.startswith(f"sky130_fd_pr__{d}__")), None)
-        if base == "all.spice" or dev:
-            lines.append(f'.include "{(src.parent / m.group(1)).resolve()}"')
-            found.add(dev or "all")
-    missing = [d for d in (*KIT_DEVICES, "all") if d not in found]
-    if missing:
-        raise ToolError(f"{src}: no .include for {', '.join(missing)}")
-    outdir.mkdir(parents=True, exist_ok=True)
-    p = outdir / f"models_kit_{corner}.spice"
-    text = "\n".join(lines) + "\n"
-    if not p.exists() or p.read_text() != text:
-        p.write_text(text)
-    return p
+    return spice.model_file(corner, outdir, devices=KIT_DEVICES, name="models_kit")
 
 
 @dataclass

@@ -32,9 +32,10 @@ Findings that shaped the platform (details in README, "Block flow"):
 - tapcell -distance d puts a row's taps 2d apart (alternate rows offset by d) and, without an
   endcap master, none at the row start: alternate rows then had 27.6 um from the row start to
   their first tap.  es12t_tap is also the endcap, so every row starts and ends with a tap.
-- optimize_mirroring flips cells (MY / R180); two Y-mirrored es12t cells abutting input pad to
-  input pad (the pad sits on site 0, its poly 0.095 um from the cell edge) violate poly.2 and
-  npc.2.  The flow keeps every cell in its row's orientation (checked: orientation_problems).
+- optimize_mirroring flips cells (MY / R180).  It first found Y-mirrored es12t cells abutting
+  input pad to input pad breaking poly.2 and npc.2; the pads now sit template.edge_pad_x in and the
+  abutment array checks mirrored neighbours, but the flow still keeps every cell in its row's
+  orientation (checked: orientation_problems), the placement that es_block's sign-off covers.
 - OpenROAD's resizer counts es12t_clkbuf_* as clock-only buffers (name holds CLKBUF) and then
   has no buffer: CTS stops with RSZ-0022.  setRC.tcl clears the clock-buffer string.
 - filler_placement's cells need `global_connect` after it: without, write_cdl wrote their supply
@@ -548,8 +549,8 @@ def tap_gaps(lay: Layout, tap: str = "es12t_tap") -> dict:
 
 
 def orientation_problems(lay: Layout, tap: str = "es12t_tap") -> list[str]:
-    """Cells other than taps must sit in their row's orientation (R0 rows: R0, MX rows: MX):
-    the library's abutment array checks those, not Y-mirrored neighbours (see README, flow)."""
+    """Cells other than taps must sit in their row's orientation (R0 rows: R0, MX rows: MX): the flow
+    does not run optimize_mirroring, so any other orientation means the flow changed (see README, flow)."""
     rows = {round(y, 3): o for _, o, _, _, y in lay.rows}
     bad = []
     for n, (m, x, y, o) in lay.insts.items():
@@ -588,15 +589,8 @@ def merge_gds(work: Path, platform: Path) -> Path:
 
 def extract_lvs(gds: Path, outdir: Path) -> Path:
     """Magic hierarchical extraction of the merged block (one .subckt per cell)."""
-    outdir.mkdir(parents=True, exist_ok=True)
-    out = tools.magic(TCL / "magic_extract_lvs.tcl", {"GDS": gds.resolve(), "TOP": TOP, "OUT": outdir.resolve()},
-                      outdir, f"Magic extraction of {TOP}")
-    (outdir / f"{TOP}.extract.log").write_text(out)
-    p = outdir / f"{TOP}.lvs.spice"
-    if "EXTRACT_OK" not in out or not p.exists():
-        m = re.search(r"EXTRACT_FAIL: (.*)", out)
-        raise ToolError(f"{gds}: Magic extraction failed: {m.group(1) if m else out[-300:]}")
-    return p
+    from . import verification
+    return verification.extract(gds, TOP, outdir, mode="block")["lvs"]
 
 
 def lvs_schematic(work: Path, platform: Path) -> Path:
@@ -903,14 +897,7 @@ def block(work: Path = BUILD / "block", build: Path = BUILD, reports: Path | Non
 
 
 def png(gds: Path, out: Path, width: int = 640) -> Path:
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lyp = tools.pdk() / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
-    r = tools.run(["klayout", "-zz", "-r", str(PKG / "klayout" / "png.py"), "-rd", f"gds={gds.resolve()}",
-                   "-rd", f"cell={TOP}", "-rd", f"lyp={lyp}", "-rd", f"out={out.resolve()}", "-rd", f"width={width}"],
-                  what=f"PNG of {TOP}")
-    if "PNG_OK" not in r.stdout or not out.exists():
-        raise ToolError(f"PNG of {TOP} failed: {(r.stdout + r.stderr)[-300:]}")
-    return out
+    return tools.layout_png(gds, TOP, out, width)
 
 
 def _finish(res: BlockResult, work: Path, reports: Path | None, t_all: float) -> BlockResult:

@@ -6,19 +6,10 @@ from pathlib import Path
 from . import library, loop, tools
 from .template import SW, H
 
-PKG = Path(__file__).resolve().parent
 
 
 def png(cell: str, build: Path = library.BUILD, width: int = 600) -> Path:
-    out = build / "png" / f"{cell}.png"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lyp = tools.pdk() / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
-    r = tools.run(["klayout", "-zz", "-r", str(PKG / "klayout" / "png.py"), "-rd", f"gds={build / 'gds' / (cell + '.gds')}",
-                   "-rd", f"cell={cell}", "-rd", f"lyp={lyp}", "-rd", f"out={out}", "-rd", f"width={width}"],
-                  what=f"PNG of {cell}")
-    if "PNG_OK" not in r.stdout or not out.exists():
-        raise tools.ToolError(f"PNG of {cell} failed: {(r.stdout + r.stderr)[-300:]}")
-    return out
+    return tools.layout_png(build / "gds" / f"{cell}.gds", cell, build / "png" / f"{cell}.png", width)
 
 
 def _sim(s):

@@ -17,27 +17,33 @@ DEVICES = ("nfet_01v8", "pfet_01v8")   # the only devices our cells use
 SPICEINIT = "* written by edgeslice: single-threaded ngspice\nset num_threads=1\n"
 
 
-def model_file(corner: str, outdir: Path) -> Path:
-    """A reduced model file holding only the .include lines of corners/<corner>.spice for our
-    devices plus all.spice: the same model cards the full .lib loads, parsed in well under a
-    second instead of about 13 s."""
+def model_file(corner: str, outdir: Path, devices: tuple[str, ...] = DEVICES, name: str = "models") -> Path:
+    """A reduced model file holding only the .include lines of corners/<corner>.spice for `devices`
+    plus all.spice: the same model cards the full .lib loads, parsed in well under a second instead
+    of about 13 s.  Written to <outdir>/<name>_<corner>.spice, and only rewritten when it changes."""
     section = CORNERS[corner][0]
     ng = tools.pdk() / "libs.tech" / "ngspice"
     src = ng / "corners" / f"{section}.spice"
     if not src.exists():
         raise ToolError(f"model corner file {src} not found")
     pat = re.compile(r'^\.include\s+"([^"]+)"', re.I)
-    lines = [f"* reduced sky130 models, corner {section}, from {src.name}", ".param mc_mm_switch=0 mc_pr_switch=0"]
+    lines = [f"* reduced sky130 models ({', '.join(devices)}), corner {section}, from {src.name}",
+             ".param mc_mm_switch=0 mc_pr_switch=0"]
+    found = set()
     for ln in src.read_text().splitlines():
         m = pat.match(ln.strip())
         if not m:
             continue
-        inc = m.group(1)
-        base = Path(inc).name
-        if base == "all.spice" or any(base.startswith(f"sky130_fd_pr__{d}__") for d in DEVICES):
-            lines.append(f'.include "{(src.parent / inc).resolve()}"')
+        base = Path(m.group(1)).name
+        dev = next((d for d in devices if base.startswith(f"sky130_fd_pr__{d}__")), None)
+        if base == "all.spice" or dev:
+            lines.append(f'.include "{(src.parent / m.group(1)).resolve()}"')
+            found.add(dev or "all")
+    missing = [d for d in (*devices, "all") if d not in found]
+    if missing:
+        raise ToolError(f"{src}: no .include for {', '.join(missing)}")
     outdir.mkdir(parents=True, exist_ok=True)
-    p = outdir / f"models_{corner}.spice"
+    p = outdir / f"{name}_{corner}.spice"
     text = "\n".join(lines) + "\n"
     if not p.exists() or p.read_text() != text:
         p.write_text(text)

@@ -66,3 +66,18 @@ def cores() -> int:
         return max(1, len(os.sched_getaffinity(0)))
     except AttributeError:
         return max(1, os.cpu_count() or 1)
+
+
+def layout_png(gds: Path, cell: str, out: Path, width: int, text: bool = True, what: str = "") -> Path:
+    """A PNG of one cell of a GDS, drawn by KLayout (klayout -zz, edgeslice/klayout/png.py) with the
+    kit's layer properties; text=False leaves labels out (fonts differ between machines)."""
+    what = what or f"PNG of {cell}"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lyp = pdk() / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    script = Path(__file__).resolve().parent / "klayout" / "png.py"
+    r = run(["klayout", "-zz", "-r", str(script), "-rd", f"gds={Path(gds).resolve()}", "-rd", f"cell={cell}",
+             "-rd", f"lyp={lyp}", "-rd", f"out={Path(out).resolve()}", "-rd", f"width={width}",
+             *([] if text else ["-rd", "text=0"])], what=what)
+    if "PNG_OK" not in r.stdout or not out.exists():
+        raise ToolError(f"{what} failed: {(r.stdout + r.stderr)[-300:]}")
+    return out

@@ -73,15 +73,17 @@ def klayout_drc(gds: Path, top: str, workdir: Path, threads: int = 2) -> DrcResu
 
 
 # ------------------------------------------------------------------ extraction
-def extract(gds: Path, top: str, outdir: Path) -> dict[str, Path]:
+def extract(gds: Path, top: str, outdir: Path, mode: str = "cell") -> dict[str, Path]:
+    """Magic extraction (edgeslice/tcl/magic_extract.tcl). mode 'cell': flat LVS and R+C netlists;
+    'block': a hierarchical LVS netlist (one .subckt per subcell)."""
     outdir.mkdir(parents=True, exist_ok=True)
-    out = tools.magic(TCL / "magic_extract.tcl", {"GDS": gds.resolve(), "TOP": top, "OUT": outdir.resolve()},
-                      outdir, f"Magic extraction of {top}")
+    out = tools.magic(TCL / "magic_extract.tcl", {"GDS": gds.resolve(), "TOP": top, "OUT": outdir.resolve(),
+                                                   "MODE": mode}, outdir, f"Magic extraction of {top}")
     (outdir / f"{top}.extract.log").write_text(out)
     if "EXTRACT_OK" not in out:
         m = re.search(r"EXTRACT_FAIL: (.*)", out)
         raise ToolError(f"Magic extraction of {top} ({gds}) failed: {m.group(1) if m else out[-400:]}")
-    paths = {k: outdir / f"{top}.{k}.spice" for k in ("lvs", "rcx")}
+    paths = {k: outdir / f"{top}.{k}.spice" for k in (("lvs", "rcx") if mode == "cell" else ("lvs",))}
     for k, p in paths.items():
         if not p.exists():
             raise ToolError(f"Magic extraction of {top}: {p} was not written")

@@ -109,6 +109,5 @@ def pytest_terminal_summary(terminalreporter):
         v = verdict(test)
         tr.write_line(f"library: {what:54s} {v if v != '-' else 'not run'}")
     for what, test in DAMAGES.items():
-        hits = [v for k, v in out.items() if k == test or k.startswith(test + "[")]
-        verdict = "caught" if hits and all(v == "passed" for v in hits) else ("MISSED" if hits else "not run")
-        tr.write_line(f"damage: {what:55s} {verdict}")
+        v = verdict(test)
+        tr.write_line(f"damage: {what:55s} {dict(ok='caught', FAIL='MISSED').get(v, 'not run')}")

@@ -10,12 +10,12 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 import time
 
 import gdstk
 import pytest
 
+from cli_helpers import assert_one_line_error, run_cli
 from edgeslice import cells, flow, tools, verification
 from edgeslice.library import ROOT, LIBNAME
 from edgeslice.primitives import R
@@ -103,29 +103,12 @@ def test_block_sources_have_no_machine_paths():
 
 
 # ------------------------------------------------------------------ bad input: one line
-def _cli(args, env=None):
-    e = dict(os.environ)
-    e.update(env or {})
-    return subprocess.run([sys.executable, "-m", "edgeslice", *args], cwd=ROOT, env=e, capture_output=True, text=True)
-
-
-def _one_line(r, *words):
-    assert r.returncode != 0
-    lines = [l for l in r.stderr.splitlines() if l.strip()]
-    assert len(lines) == 1 and "Traceback" not in r.stderr, r.stderr
-    for w in words:
-        assert w in lines[0], lines[0]
-
-
 def test_flow_home_missing_one_line():
-    e = {k: v for k, v in os.environ.items() if k != "FLOW_HOME"}
-    r = subprocess.run([sys.executable, "-m", "edgeslice", "block", "--no-reports"], cwd=ROOT, env=e,
-                       capture_output=True, text=True)
-    _one_line(r, "FLOW_HOME")
+    assert_one_line_error(run_cli(["block", "--no-reports"], unset=("FLOW_HOME",)), "FLOW_HOME")
 
 
 def test_flow_home_wrong_one_line(tmp_path):
-    _one_line(_cli(["block", "--no-reports"], {"FLOW_HOME": str(tmp_path)}), str(tmp_path), "sky130hd")
+    assert_one_line_error(run_cli(["block", "--no-reports"], {"FLOW_HOME": str(tmp_path)}), str(tmp_path), "sky130hd")
 
 
 @needs_flow
@@ -143,7 +126,7 @@ def test_bad_block_verilog_one_line(tmp_path, case, words):
             "unused": "\n".join(l for l in src.splitlines() if "u_fill4" not in l)}[case]
     bad = tmp_path / "bad.v"
     bad.write_text(text)
-    _one_line(_cli(["block", "--no-reports", "--verilog", str(bad)]), str(bad), *words)
+    assert_one_line_error(run_cli(["block", "--no-reports", "--verilog", str(bad)]), str(bad), *words)
 
 
 # ------------------------------------------------------------------ the routed block

@@ -143,8 +143,9 @@ and routes a small block that uses every cell, then checks it. Summary and pictu
   the row start unless an endcap is given; so d = tap_pitch / 2 and es12t_tap is also the endcap (largest
   tap-to-tap distance 27.6 um, measured on every run).
 - **Orientation**: the flow does not run `optimize_mirroring`; every cell but the taps stays in its row's
-  orientation. Two Y-mirrored cells abutting input pad to input pad (pad poly 0.095 um from the cell edge) break
-  poly.2 / npc.2, which the abutment array (R0 and MX rows only) does not exercise.
+  orientation (checked on every run). The cells themselves abut Y-mirrored as well: an input pad next to the
+  cell edge sits `template.edge_pad_x` in so two mirrored pads keep poly.2 / npc.2, and the abutment array
+  places alternate instances mirrored about y to check it.
 
 ## Tools
 
