@@ -876,7 +876,8 @@ def plot(res: dict, path: Path):
             e = res[c][n]["energy"]
             acts = sorted(e)
             ours = meta["sides"][n] == "ours"
-            ax.plot(acts, [e[a]["total"] for a in acts], marker="o" if ours else "s",
+            # the table's figures (0.1 fJ): the last digits of a rerun differ, the committed picture must not
+            ax.plot(acts, [round(e[a]["total"], 1) for a in acts], marker="o" if ours else "s",
                     linestyle="-" if ours else "--", color=colours[(i // 2) % len(colours)],
                     label=_short(n), markersize=4)
         ax.set_title(f"{CORNER_TITLE[c]}")
