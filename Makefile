@@ -1,58 +1,58 @@
-# edgeslice front door.
-#   make        set up the venv, build every cell, regenerate the views, run the verification loop,
-#               print the per-cell table (build/report.md) and draw build/png/<cell>.png
-#   make test   the test suite (tests/), including the damage tests
-#   make lib    characterise every cell with ngspice at tt/ss/ff: lib/lib/*.lib and reports/vs_kit.md
-#   make place  OpenROAD placement check of the committed LEF (needs FLOW_HOME)
-#   make block  platform edgeslice12t (from ORFS sky130hd) + es_block routed, DRC, LVS, STA, simulation;
-#               summary and picture in reports/ (needs FLOW_HOME)
+# edgeslice front door: `make help` lists the targets.
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed-$(shell cat requirements.txt pyproject.toml | cksum | cut -d' ' -f1)
 
-.PHONY: all setup build views check verify datasheets place block lib test clean
-all: check
+.PHONY: all help setup build views check verify lib datasheets summary test place block ffbench targets clean
+all: check ## set up, build every cell, views, verification loop, Liberty, datasheets; ends with the per-cell table and a verdict
 
-setup: $(STAMP)
+help: ## list the targets
+	@awk 'BEGIN {FS = ":.*## "} /^[a-z][a-z_-]*:.*## / {printf "  make %-11s %s\n", $$1, $$2}' $(MAKEFILE_LIST)
+
+setup: $(STAMP) ## the venv (.venv) with the pinned packages of requirements.txt
 $(STAMP): requirements.txt pyproject.toml
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set: export PDK_ROOT=<folder holding sky130A>"; exit 2; }
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@rm -f $(VENV)/.installed-*; touch $@
 
-build: setup
+build: setup ## every cell's GDS, the library GDS and the DRC contexts in build/
 	$(PY) -m edgeslice build
 
-views: setup
+views: setup ## regenerate the committed CDL, Verilog and LEF (lib/)
 	$(PY) -m edgeslice views
 
 # the whole verification loop on every cell (one cell: bin/edgeslice verify es12t_inv_x1), then the
-# Liberty (make lib) and the datasheets, which read the loop's results and the Liberty
-check: verify lib datasheets
-verify: setup views
+# Liberty and the datasheets, which read the loop's results and the Liberty; last the table and verdict
+check: verify lib datasheets summary
+
+verify: setup views ## the verification loop on every cell: DRC, LVS, simulation, XOR (build/report.md)
 	$(PY) -m edgeslice verify
 
-datasheets: setup
+lib: setup ## characterise every cell at tt/ss/ff: lib/lib/*.lib and reports/vs_kit.md
+	$(PY) -m edgeslice lib
+
+datasheets: setup ## one page per cell in lib/datasheets/
 	$(PY) -m edgeslice datasheets
 
-place: setup
-	$(PY) -m edgeslice place
+summary: setup ## print the per-cell table of the last loop and one verdict line
+	$(PY) -m edgeslice summary
 
-block: setup
-	$(PY) -m edgeslice block
-
-lib: setup
-	$(PY) -m edgeslice.characterisation
-
-test: setup
+test: setup ## the test suite (tests/), including the damage tests
 	$(PY) -m pytest -q
 
-clean:
-	rm -rf build
+place: setup ## OpenROAD placement check of the committed LEF (needs FLOW_HOME)
+	$(PY) -m edgeslice place
 
-# the flip-flop bench of issue 5: es12t_tgff_x1 / latp_x1 / latn_x1 against the kit's dfxtp_1 / dlxtp_1 /
-# dlxtn_1 (extracted from the kit GDS at run time) at tt and ss: reports/flipflops.md and flipflops_energy.png
-.PHONY: ffbench
-ffbench: setup
-	$(PY) -m edgeslice.ffbench
+block: setup ## platform edgeslice12t + es_block routed, DRC, LVS, STA, simulation: reports/es_block.md (needs FLOW_HOME)
+	$(PY) -m edgeslice block
+
+ffbench: setup ## the flip-flop bench against the kit: reports/flipflops.md
+	$(PY) -m edgeslice ffbench
+
+targets: setup ## print the list of figures not yet met (reports/targets.yaml)
+	$(PY) -m edgeslice targets
+
+clean: ## remove build/
+	rm -rf build

@@ -13,7 +13,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from edgeslice import characterisation as ch, cells, library, tools  # noqa: E402
+from edgeslice import cells, tools  # noqa: E402
+from edgeslice.cells import library  # noqa: E402
+from edgeslice.paths import BUILD  # noqa: E402
+from edgeslice.characterise import characterise as ch  # noqa: E402
 
 
 def main() -> int:
@@ -21,7 +24,7 @@ def main() -> int:
     ap.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice runs (default: usable cores)")
     ap.add_argument("--quiet", action="store_true", help="no per-deck progress")
     a = ap.parse_args()
-    out = library.BUILD / "bench"
+    out = BUILD / "bench"
     t0 = time.time()
     res, st = ch.characterise(build=out, jobs=a.jobs, quiet=a.quiet)
     ch.write_libs(res, out / "lib")

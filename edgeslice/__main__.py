@@ -1,11 +1,18 @@
-"""edgeslice command line: build | verify [CELL ...] | report | views | place | block | cells."""
+"""edgeslice command line: build | verify [CELL ...] | views | lib | datasheets | summary | place | block | ffbench | targets | cells."""
 from __future__ import annotations
 
 import argparse
 import sys
+from pathlib import Path
 
-from .rules import RuleError
+from .layout.rules import RuleError
 from .tools import ToolError
+
+
+def _rel(p: Path) -> str:
+    from .paths import ROOT
+    p = Path(p)
+    return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
 
 
 def main(argv=None) -> int:
@@ -16,31 +23,58 @@ def main(argv=None) -> int:
     v.add_argument("cells", nargs="*")
     v.add_argument("-j", "--jobs", type=int, default=None)
     sub.add_parser("views", help="regenerate the committed views (lib/)")
+    lb = sub.add_parser("lib", help="characterise every cell at tt/ss/ff: lib/lib/*.lib and reports/vs_kit.md")
+    lb.add_argument("-j", "--jobs", type=int, default=None)
+    lb.add_argument("--out", type=Path, default=None, help="folder for the .lib files (default lib/lib)")
+    lb.add_argument("--report", type=Path, default=None, help="kit comparison (default reports/vs_kit.md)")
     sub.add_parser("place", help="OpenROAD placement check of the committed LEF (one instance of every cell)")
     sub.add_parser("cells", help="list the cells")
+    sub.add_parser("summary", help="the per-cell table of the last loop and one verdict line (after make)")
+    sub.add_parser("targets", help="print the list of figures not yet met (reports/targets.yaml)")
     sub.add_parser("datasheets", help="one page per cell in lib/datasheets/ (after verify and lib)")
     b = sub.add_parser("block", help="platform edgeslice12t + es_block: route it with OpenROAD, DRC, LVS, STA, "
                                      "simulation; summary and PNG in reports/")
     b.add_argument("--verilog", help="block Verilog (default flow/designs/es_block/es_block.v)")
     b.add_argument("--no-reports", action="store_true", help="leave reports/ alone (summary in build/block)")
     b.add_argument("--no-orfs", action="store_true", help="skip the check of the platform under ORFS's Makefile")
+    f = sub.add_parser("ffbench", help="the flip-flop bench against the kit: reports/flipflops.md")
+    f.add_argument("args", nargs=argparse.REMAINDER, help="options of the bench (--quick, --out, -j, --quiet)")
     a = ap.parse_args(argv)
     try:
-        from . import cells, library, loop, report, views
-        if a.cmd == "cells":
+        from . import cells
+        from .cells import library
+        if a.cmd == "targets":
+            from .bench import targets
+            print(targets.table(targets.load()))
+        elif a.cmd == "summary":
+            from .verify import report
+            text, ok = report.summary()
+            print(text)
+            return 0 if ok else 1
+        elif a.cmd == "cells":
             print("\n".join(cells.CELLS))
         elif a.cmd == "build":
             for n, p in library.build_all().items():
-                print(f"{n}: {p.relative_to(library.ROOT)}")
+                print(f"{n}: {_rel(p)}")
         elif a.cmd == "datasheets":
-            from . import datasheet
-            for p in datasheet.write():
-                print(p.relative_to(library.ROOT))
+            from .views import datasheet
+            ps = datasheet.write()
+            print(f"datasheets: {len(ps)} pages in lib/datasheets/")
         elif a.cmd == "views":
-            for p in views.write_all():
-                print(p.relative_to(library.ROOT))
+            from .views import cdl
+            for p in cdl.write_all():
+                print(_rel(p))
+        elif a.cmd == "lib":
+            from .bench import kitcompare
+            from .characterise import characterise as ch
+            from .paths import LIBDIR, REPORTS, lib_path
+            out = a.out or LIBDIR
+            res, _ = ch.characterise(jobs=a.jobs)
+            for p in ch.write_libs(res, out):
+                print(_rel(p))
+            print(_rel(kitcompare.write(a.report or REPORTS / "vs_kit.md", {c: lib_path(c, out) for c in res})))
         elif a.cmd == "place":
-            from . import place
+            from .flow import place
             r = place.place()
             print(f"OpenROAD placement of {len(r.insts)} instances on {len(r.rows)} rows: "
                   f"{'PASS' if r.ok else 'FAIL'} (log: build/place/place.log)")
@@ -49,15 +83,18 @@ def main(argv=None) -> int:
                     print(f"  {p}", file=sys.stderr)
                 return 1
         elif a.cmd == "block":
-            from pathlib import Path
-            from . import flow
+            from .flow import block as flow
             r = flow.block(reports=None if a.no_reports else flow.REPORTS,
                            src=Path(a.verilog) if a.verilog else None, with_orfs=not a.no_orfs)
-            print(flow.summary(r))
+            print(flow.summary(r, times=True))
             if not r.ok:
                 print("edgeslice: es_block FAILED (see the summary above and build/block/)", file=sys.stderr)
                 return 1
+        elif a.cmd == "ffbench":
+            from .bench import ffbench
+            return ffbench.main(a.args)
         elif a.cmd == "verify":
+            from .verify import loop, report
             for n in a.cells:
                 if n not in cells.CELLS:
                     raise ToolError(f"no cell named '{n}'; `edgeslice cells` lists them")

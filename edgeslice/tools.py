@@ -74,7 +74,7 @@ def layout_png(gds: Path, cell: str, out: Path, width: int, text: bool = True, w
     what = what or f"PNG of {cell}"
     out.parent.mkdir(parents=True, exist_ok=True)
     lyp = pdk() / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
-    script = Path(__file__).resolve().parent / "klayout" / "png.py"
+    script = Path(__file__).resolve().parent / "views" / "klayout_png.py"
     r = run(["klayout", "-zz", "-r", str(script), "-rd", f"gds={Path(gds).resolve()}", "-rd", f"cell={cell}",
              "-rd", f"lyp={lyp}", "-rd", f"out={Path(out).resolve()}", "-rd", f"width={width}",
              *([] if text else ["-rd", "text=0"])], what=what)

@@ -3,7 +3,7 @@ import os
 import subprocess
 import sys
 
-from edgeslice.library import ROOT
+from edgeslice.paths import ROOT
 
 
 def run_cli(args, env=None, unset=()):

@@ -11,7 +11,7 @@ os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 @pytest.fixture(scope="session")
 def build_dir(tmp_path_factory):
     """A fresh build of the whole library, independent of `make`."""
-    from edgeslice import library
+    from edgeslice.cells import library
     d = tmp_path_factory.mktemp("build")
     library.build_all(out=d)
     return d
@@ -20,7 +20,7 @@ def build_dir(tmp_path_factory):
 @pytest.fixture(scope="session")
 def loop_results(build_dir):
     """The whole verification loop on every cell (parallel)."""
-    from edgeslice import loop
+    from edgeslice.verify import loop
     return loop.verify_all(build=build_dir)
 
 

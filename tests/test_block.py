@@ -16,19 +16,30 @@ import gdstk
 import pytest
 
 from cli_helpers import assert_one_line_error, run_cli
-from edgeslice import cells, flow, tools, verification
-from edgeslice.library import ROOT, LIBNAME
-from edgeslice.primitives import R
-from edgeslice.template import SW, H, TRACK
+from edgeslice import cells, tools
+from edgeslice.flow import block as flow, platform
+from edgeslice.layout.primitives import R
+from edgeslice.layout.template import SW, H, TRACK
+from edgeslice.paths import ROOT, LIBNAME
+from edgeslice.spice.extract import extract
+from edgeslice.verify import drc, lvs
 
 BUDGET_S = 300      # the whole block flow on 2 cores (CI): about 10 s, plus about a minute for the ORFS run
 
 
 def _have_flow():
-    return os.environ.get("FLOW_HOME") and (flow.flow_home() / "platforms" / "sky130hd" / "config.mk").exists()
+    return os.environ.get("FLOW_HOME") and (platform.flow_home() / "platforms" / "sky130hd" / "config.mk").exists()
 
 
-needs_flow = pytest.mark.skipif(not _have_flow(), reason="FLOW_HOME with platforms/sky130hd needed")
+@pytest.fixture
+def flow_home():
+    """The block is never skipped: without ORFS the test fails with one line saying so."""
+    if not _have_flow():
+        pytest.fail("FLOW_HOME with platforms/sky130hd is needed for the block flow (export FLOW_HOME=<ORFS flow folder>)",
+                    pytrace=False)
+
+
+needs_flow = pytest.mark.usefixtures("flow_home")
 
 
 @pytest.fixture(scope="session")
@@ -42,37 +53,37 @@ def block_run(tmp_path_factory):
 # ------------------------------------------------------------------ the platform's text
 @needs_flow
 def test_tracks_from_template():
-    t = flow.make_tracks_text((flow.kit_platform() / "make_tracks.tcl").read_text())
+    t = platform.make_tracks_text((platform.kit_platform() / "make_tracks.tcl").read_text())
     li1 = re.search(r"^make_tracks li1 -x_offset (\S+) -x_pitch (\S+) -y_offset (\S+) -y_pitch (\S+)$", t, re.M)
     met1 = re.search(r"^make_tracks met1 -x_offset (\S+) -x_pitch (\S+) -y_offset (\S+) -y_pitch (\S+)$", t, re.M)
     assert tuple(map(float, li1.groups())) == (R.template.pin_x_offset, SW, R.template.pin_y_offset, TRACK)
     assert tuple(map(float, met1.groups())) == (TRACK / 2, TRACK, R.template.pin_y_offset, TRACK)
     assert abs(H / TRACK - round(H / TRACK)) < 1e-9, "met1 tracks must repeat in every (mirrored) row"
-    kit = (flow.kit_platform() / "make_tracks.tcl").read_text()
+    kit = (platform.kit_platform() / "make_tracks.tcl").read_text()
     for layer in ("met2", "met3", "met4", "met5"):
         line = re.search(rf"^make_tracks {layer} .*$", kit, re.M).group(0)
         assert line in t, f"{layer} differs from sky130hd"
 
 
 def test_tap_distance_keeps_tap_pitch():
-    d = flow.tap_distance()
+    d = platform.tap_distance()
     assert 2 * d <= R.latchup.tap_pitch + 1e-9
     assert abs(d / SW - round(d / SW)) < 1e-9
-    assert f"-distance {flow._f(d)}" in flow.tapcell_text()
+    assert f"-distance {platform._f(d)}" in platform.tapcell_text()
 
 
 @needs_flow
 def test_pdn_rails_from_template():
-    t = flow.pdn_text((flow.kit_platform() / "pdn.tcl").read_text())
+    t = platform.pdn_text((platform.kit_platform() / "pdn.tcl").read_text())
     m = re.search(r"^add_pdn_stripe .*-layer \{met1\} -width \{(\S+)\} -pitch \{(\S+)\}.*-followpins", t, re.M)
     assert float(m.group(1)) == R.template.rail_w and float(m.group(2)) == 2 * H
     with pytest.raises(tools.ToolError, match="followpins"):
-        flow.pdn_text("# no rails here\n", "x/pdn.tcl")
+        platform.pdn_text("# no rails here\n", "x/pdn.tcl")
 
 
 @needs_flow
 def test_config_mk_names_no_kit_cell():
-    t = flow.config_mk_text((flow.kit_platform() / "config.mk").read_text())
+    t = platform.config_mk_text((platform.kit_platform() / "config.mk").read_text())
     assert "sky130_fd_sc_hd__" not in t
     v = dict(re.findall(r"^export (\w+) \??= (.*)$", t, re.M))
     assert v["PLACE_SITE"] == "es12t" and v["TAP_CELL_NAME"] == "es12t_tap"
@@ -86,7 +97,7 @@ def test_config_mk_names_no_kit_cell():
 
 @needs_flow
 def test_tech_lef_gets_our_site():
-    t = flow.tech_lef_text((flow.kit_platform() / flow.KIT_TECH_LEF).read_text())
+    t = platform.tech_lef_text((platform.kit_platform() / platform.KIT_TECH_LEF).read_text())
     m = re.search(r"^SITE es12t\n(.*?)^END es12t", t, re.M | re.S)
     assert m and f"SIZE {SW:.3f} BY {H:.3f} ;" in m.group(1)
 
@@ -98,7 +109,7 @@ def test_no_kit_platform_file_in_the_source_tree():
 
 
 def test_block_sources_have_no_machine_paths():
-    for p in [*(ROOT / "flow").rglob("*.v"), ROOT / "edgeslice" / "flow.py", *(ROOT / "edgeslice" / "tcl").glob("*block*.tcl")]:
+    for p in [*(ROOT / "flow").rglob("*.v"), *(ROOT / "edgeslice" / "flow").glob("*.py"), *(ROOT / "edgeslice" / "flow").glob("*block*.tcl")]:
         assert not re.search(r"/(work|opt|root|home|tmp)/", p.read_text()), p
 
 
@@ -216,6 +227,18 @@ def test_summary_written(block_run):
     assert png.stat().st_size < 400_000 and png.read_bytes()[:4] == b"\x89PNG"
 
 
+@needs_flow
+def test_committed_block_report_reproduces(block_run):
+    """`make block` on a clean clone leaves git status clean: the committed summary and picture
+    equal the ones this run wrote (design figures only; run times stay in build/)."""
+    res, base, _ = block_run
+    for name in ("es_block.md", "es_block.png"):
+        new, old = base / "reports" / name, ROOT / "reports" / name
+        assert new.read_bytes() == old.read_bytes(), f"reports/{name} differs from a fresh run: run `make block`"
+    assert "Run time" not in (base / "reports" / "es_block.md").read_text()
+    assert "Run time" in (base / "block" / "summary.md").read_text()
+
+
 # ------------------------------------------------------------------ the checks can fail
 @needs_flow
 def test_damaged_layout_fails_drc(block_run, tmp_path):
@@ -229,8 +252,8 @@ def test_damaged_layout_fails_drc(block_run, tmp_path):
     top.add(gdstk.rectangle((x, y + 0.16), (x + 2.0, y + 0.46), layer=68, datatype=20))    # met1.2 space
     bad = tmp_path / "bad.gds"
     lib.write_gds(str(bad))
-    assert verification.magic_drc(bad, "es_block", tmp_path / "m").count > 0
-    assert verification.klayout_drc(bad, "es_block", tmp_path / "k", threads=tools.cores()).count > 0
+    assert drc.magic_drc(bad, "es_block", tmp_path / "m").count > 0
+    assert drc.klayout_drc(bad, "es_block", tmp_path / "k", threads=tools.cores()).count > 0
 
 
 @needs_flow
@@ -248,7 +271,7 @@ def test_damaged_schematic_fails_lvs(block_run, tmp_path):
     assert rest != lines[body:]
     bad = tmp_path / "bad.cdl"
     bad.write_text("\n".join(lines[:body] + rest) + "\n")
-    r = verification.lvs(w / "ext" / "es_block.lvs.spice", bad, "es_block", tmp_path)
+    r = lvs.lvs(w / "ext" / "es_block.lvs.spice", bad, "es_block", tmp_path)
     assert not r.match
 
 

@@ -3,9 +3,9 @@ import sys
 
 from cli_helpers import assert_one_line_error, run_cli
 
-from edgeslice import library
+from edgeslice import paths
 
-ROOT = library.ROOT
+ROOT = paths.ROOT
 
 
 def test_unknown_cell():

@@ -2,12 +2,14 @@
 import gdstk
 import pytest
 
-from edgeslice import cells, library, verification as v, tools
-from edgeslice.cells import PAD_X
-from edgeslice.primitives import R, rect
-from edgeslice.template import GAP_Y
+from edgeslice import cells, paths, tools
+from edgeslice.cells import PAD_X, library
+from edgeslice.layout.primitives import R, rect
+from edgeslice.layout.template import GAP_Y
+from edgeslice.spice.extract import extract
+from edgeslice.verify import drc, lvs, simulate, xor
 
-SCHEM = library.ROOT / "schematics"
+SCHEM = paths.ROOT / "schematics"
 
 
 def _write(cell, path):
@@ -26,8 +28,8 @@ def test_spacing_cut_below_rule_is_caught_by_both_drcs(tmp_path):
     rect(c, "li1", PAD_X, GAP_Y - 0.165, y_left - gap, GAP_Y + 0.165)
     gds = tmp_path / "ctx.gds"
     library.write_context(c, cells.build("es12t_tap"), gds)
-    m = v.magic_drc(gds, "es12t_inv_x1__ctx", tmp_path)
-    k = v.klayout_drc(gds, "es12t_inv_x1__ctx", tmp_path)
+    m = drc.magic_drc(gds, "es12t_inv_x1__ctx", tmp_path)
+    k = drc.klayout_drc(gds, "es12t_inv_x1__ctx", tmp_path)
     assert any("li.3" in r for r in m.rules), m.rules
     assert k.rules.get("li.3", 0) > 0, k.rules
 
@@ -45,21 +47,21 @@ def _without_a_contact():
 
 def test_only_contact_removed_is_caught_by_lvs_and_simulation(tmp_path):
     gds = _write(_without_a_contact(), tmp_path / "broken.gds")
-    ext = v.extract(gds, "es12t_inv_x1", tmp_path / "ext")
-    r = v.lvs(ext["lvs"], SCHEM / "es12t_inv_x1.cdl", "es12t_inv_x1", tmp_path / "lvs")
+    ext = extract(gds, "es12t_inv_x1", tmp_path / "ext")
+    r = lvs.lvs(ext["lvs"], SCHEM / "es12t_inv_x1.cdl", "es12t_inv_x1", tmp_path / "lvs")
     assert not r.match, "LVS passed a cell whose input has no contact"
-    s = v.simulate_function(ext["rcx"], cells.CELLS["es12t_inv_x1"], "tt", tmp_path / "sim")
+    s = simulate.simulate_function(ext["rcx"], cells.CELLS["es12t_inv_x1"], "tt", tmp_path / "sim")
     assert not s.ok, s.detail
 
 
 def test_lvs_catches_a_wrong_device_width(tmp_path):
     """netgen says 'match uniquely' even with property errors: the verdict must not."""
     gds = _write(cells.build("es12t_inv_x2"), tmp_path / "ok.gds")
-    ext = v.extract(gds, "es12t_inv_x2", tmp_path / "ext")
+    ext = extract(gds, "es12t_inv_x2", tmp_path / "ext")
     bad = tmp_path / "bad.cdl"
     bad.write_text((SCHEM / "es12t_inv_x2.cdl").read_text().replace("w=1.68", "w=1.26", 1))
-    assert v.lvs(ext["lvs"], SCHEM / "es12t_inv_x2.cdl", "es12t_inv_x2", tmp_path / "good").match
-    r = v.lvs(ext["lvs"], bad, "es12t_inv_x2", tmp_path / "bad")
+    assert lvs.lvs(ext["lvs"], SCHEM / "es12t_inv_x2.cdl", "es12t_inv_x2", tmp_path / "good").match
+    r = lvs.lvs(ext["lvs"], bad, "es12t_inv_x2", tmp_path / "bad")
     assert not r.match
 
 
@@ -72,7 +74,7 @@ def test_xor_finds_a_kit_copy(tmp_path):
     out.add(inv.copy("kitcopy", translation=(3.0, 5.0), x_reflection=True))
     gds = tmp_path / "copy.gds"
     out.write_gds(gds)
-    x = v.xor_kit(gds, "kitcopy", tmp_path)
+    x = xor.xor_kit(gds, "kitcopy", tmp_path)
     assert x.closest == "sky130_fd_sc_hd__inv_2" and x.area_frac < 1e-6 and x.shapes == 0
 
 
@@ -86,10 +88,10 @@ def test_clock_buffer_inner_node_cut_is_caught(tmp_path):
     assert len(hit) == 1
     c.remove(hit[0])
     gds = _write(c, tmp_path / "cut.gds")
-    ext = v.extract(gds, "es12t_clkbuf_x2", tmp_path / "ext")
-    r = v.lvs(ext["lvs"], SCHEM / "es12t_clkbuf_x2.cdl", "es12t_clkbuf_x2", tmp_path / "lvs")
+    ext = extract(gds, "es12t_clkbuf_x2", tmp_path / "ext")
+    r = lvs.lvs(ext["lvs"], SCHEM / "es12t_clkbuf_x2.cdl", "es12t_clkbuf_x2", tmp_path / "lvs")
     assert not r.match
-    s = v.simulate_function(ext["rcx"], cells.CELLS["es12t_clkbuf_x2"], "tt", tmp_path / "sim")
+    s = simulate.simulate_function(ext["rcx"], cells.CELLS["es12t_clkbuf_x2"], "tt", tmp_path / "sim")
     assert not s.ok, s.detail
 
 
@@ -102,6 +104,6 @@ def test_tie_without_its_diode_is_caught(tmp_path):
     assert len(bars) == 1
     c.remove(bars[0])
     gds = _write(c, tmp_path / "cut.gds")
-    ext = v.extract(gds, "es12t_tiehi", tmp_path / "ext")
-    r = v.lvs(ext["lvs"], SCHEM / "es12t_tiehi.cdl", "es12t_tiehi", tmp_path / "lvs")
+    ext = extract(gds, "es12t_tiehi", tmp_path / "ext")
+    r = lvs.lvs(ext["lvs"], SCHEM / "es12t_tiehi.cdl", "es12t_tiehi", tmp_path / "lvs")
     assert not r.match

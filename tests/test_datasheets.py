@@ -2,7 +2,8 @@
 pages and pictures equal the regenerated ones byte for byte."""
 import pytest
 
-from edgeslice import cells, datasheet
+from edgeslice import cells
+from edgeslice.views import datasheet
 
 
 @pytest.fixture(scope="session")

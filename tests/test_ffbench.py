@@ -1,11 +1,13 @@
-"""The flip-flop bench (issue 5, edgeslice/ffbench.py): a reduced run (tt, es12t_tgff_x1 against the kit's
+"""The flip-flop bench (issue 5, edgeslice/bench/ffbench.py): a reduced run (tt, es12t_tgff_x1 against the kit's
 dfxtp_1 extracted from the kit GDS at run time, data activity 0 / 10 / 100 %) must give sane figures, and
 the committed reports/flipflops.md (written by `make ffbench`) must have the bench's format."""
 import re
 
 import pytest
 
-from edgeslice import ffbench as fb, library, spice, tools
+from edgeslice import paths, tools
+from edgeslice.bench import ffbench as fb
+from edgeslice.spice import ngspice as spice
 from edgeslice.tools import ToolError
 
 OURS, KIT = "es12t_tgff_x1", fb.PAIRS["es12t_tgff_x1"]
@@ -92,8 +94,8 @@ def test_quick_report_has_the_format(quick):
 
 
 def test_committed_report_matches_the_format():
-    rep = library.ROOT / "reports" / "flipflops.md"
-    png = library.ROOT / "reports" / "flipflops_energy.png"
+    rep = paths.ROOT / "reports" / "flipflops.md"
+    png = paths.ROOT / "reports" / "flipflops_energy.png"
     assert rep.exists() and png.exists(), "run make ffbench"
     text = rep.read_text()
     for s in fb.SECTIONS:

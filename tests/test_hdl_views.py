@@ -11,8 +11,9 @@ import subprocess
 
 import pytest
 
-from edgeslice import cells, verilog, tools
-from edgeslice.library import ROOT
+from edgeslice import cells, tools
+from edgeslice.paths import ROOT
+from edgeslice.views import verilog
 
 V = verilog.LIB / "edgeslice_12t.v"
 BB = verilog.LIB / "edgeslice_12t_bb.v"
@@ -221,7 +222,7 @@ def _seq_testbench(pp: bool, seed: int = 5, steps: int = 400) -> tuple[str, int]
 @pytest.mark.parametrize("specify", [True, False], ids=["gspecify", "nospecify"])
 def test_sequential_models_follow_the_reference(tmp_path, defs, specify):
     if not SEQ:
-        pytest.skip("no latch or flip-flop in cells.CELLS")
+        pytest.fail("no latch or flip-flop in cells.CELLS: the sequential checks cannot run", pytrace=False)
     tb, checks = _seq_testbench("USE_POWER_PINS" in defs)
     (tmp_path / "tb.v").write_text(tb)
     r = _run(["iverilog", "-g2012", *(["-gspecify"] if specify else []), "-Ttyp", *_d(defs), "-o", "tb.vvp",
@@ -349,8 +350,9 @@ def _liberty_arcs(text):
 def test_specify_arcs_equal_liberty_arcs():
     libs = sorted((ROOT / "lib").glob("**/*.lib"))
     if not libs:
-        pytest.skip("no Liberty view in lib/ yet")
-    from edgeslice import characterisation as ch, liberty as L
+        pytest.fail("no Liberty view in lib/: run `make lib`", pytrace=False)
+    from edgeslice.characterise import characterise as ch
+    from edgeslice.views import liberty as L
     for lib in libs:
         text = lib.read_text()
         arcs = _liberty_arcs(text)

@@ -3,9 +3,10 @@ import math
 
 import pytest
 
-from edgeslice import cells, library
-from edgeslice.primitives import L, R
-from edgeslice.template import H, SW
+from edgeslice import cells
+from edgeslice.cells import library
+from edgeslice.layout.primitives import L, R
+from edgeslice.layout.template import H, SW
 
 NAMES = list(cells.CELLS)
 

@@ -10,9 +10,11 @@ import time
 
 import pytest
 
-from edgeslice import cells, lef, place
-from edgeslice.library import LIBNAME
-from edgeslice.template import SW, H
+from edgeslice import cells
+from edgeslice.flow import place
+from edgeslice.layout.template import SW, H
+from edgeslice.paths import LIBNAME
+from edgeslice.views import lef
 from edgeslice.tools import ToolError
 
 CELL_LEF = lef.LIB / f"{LIBNAME}.lef"
@@ -46,7 +48,7 @@ def test_site_lef_from_template():
 
 def test_lef_has_no_machine_paths_or_dates():
     t = CELL_LEF.read_text()
-    assert "/" not in t.replace('DIVIDERCHAR "/"', "").replace("`make views` (edgeslice/lef.py)", ""), \
+    assert "/" not in t.replace('DIVIDERCHAR "/"', "").replace("`make views` (edgeslice/views/lef.py)", ""), \
         "a path in the LEF"
     assert not re.search(r"\b20\d\d\b", t)
 
@@ -187,7 +189,7 @@ def test_place_without_flow_home_is_one_line_error():
     import os
     import subprocess
     import sys
-    from edgeslice.library import ROOT
+    from edgeslice.paths import ROOT
     e = {k: v for k, v in os.environ.items() if k != "FLOW_HOME"}
     r = subprocess.run([sys.executable, "-m", "edgeslice", "place"], cwd=ROOT, env=e, capture_output=True, text=True)
     lines = [l for l in r.stderr.splitlines() if l.strip()]

@@ -13,10 +13,14 @@ import subprocess
 
 import pytest
 
-from edgeslice import cells, characterisation as ch, kitcompare, liberty as L, sequential as sq, spice, tools
+from edgeslice import cells, tools
+from edgeslice.bench import kitcompare
+from edgeslice.characterise import characterise as ch, sequential as sq
+from edgeslice.paths import ROOT
+from edgeslice.spice import ngspice as spice
+from edgeslice.views import liberty as L
 from edgeslice.tools import ToolError
 
-ROOT = ch.ROOT
 
 CASES = ROOT / "tests" / "cases"
 CORNERS = ("tt", "ss", "ff")
@@ -164,7 +168,7 @@ def test_opensta_times_the_sequential_cells(corner, tmp_path):
     -> latch on one clock): setup and hold checks from our constraint tables, clock-to-Q from our
     tables, and the minimum pulse width checks on every clock pin."""
     if not SEQ:
-        pytest.skip("no latch or flip-flop in cells.CELLS")
+        pytest.fail("no latch or flip-flop in cells.CELLS: the sequential checks cannot run", pytrace=False)
     out = _sta_seq(ch.lib_path(corner), tmp_path)
     assert "Error" not in out and "Warning" not in out, out[-3000:]
     assert out.count("slack (MET)") >= 2 and "VIOLATED" not in out, out[-3000:]
@@ -276,7 +280,7 @@ def test_damaged_sequential_liberty_is_caught(char, offgrid, tmp_path):
     """A copy with the flip-flop's clock-to-Q cell_fall scaled by 1.2 fails the off-grid check for that
     cell only."""
     if not SEQ:
-        pytest.skip("no latch or flip-flop in cells.CELLS")
+        pytest.fail("no latch or flip-flop in cells.CELLS: the sequential checks cannot run", pytrace=False)
     victim = SEQ[-1]
     text = char["libs"]["tt"].read_text()
     blk = L.cell_block(text, victim)
@@ -442,6 +446,6 @@ def test_missing_ngspice_is_one_line(monkeypatch, tmp_path):
 
 def test_cli_error_is_one_line(tmp_path):
     env = dict(os.environ, PATH=str(tmp_path) + ":" + os.path.dirname(os.sys.executable))
-    r = subprocess.run([os.sys.executable, "-m", "edgeslice.characterisation", "--out", str(tmp_path)],
+    r = subprocess.run([os.sys.executable, "-m", "edgeslice", "lib", "--out", str(tmp_path)],
                        capture_output=True, text=True, cwd=ROOT, env=env)
     assert r.returncode == 2 and r.stderr.count("\n") == 1 and "is not on PATH" in r.stderr, r.stderr

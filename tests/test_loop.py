@@ -2,7 +2,8 @@
 ss on the extracted R+C netlist, XOR margin to every kit cell; and the abutment array clean."""
 import pytest
 
-from edgeslice import cells, loop
+from edgeslice import cells
+from edgeslice.verify import loop
 
 NAMES = list(cells.CELLS)
 

@@ -1,9 +1,11 @@
 """Primitives on their own: via stacks, fets of other widths, the output-expression evaluator."""
 import pytest
 
-from edgeslice import cells, library, verification as v
-from edgeslice.primitives import fet, via_stack, poly_contact
-from edgeslice.template import new_cell, SW, NDIFF_Y0, GAP_Y
+from edgeslice import cells
+from edgeslice.cells import library
+from edgeslice.layout.primitives import fet, via_stack, poly_contact
+from edgeslice.layout.template import new_cell, SW, NDIFF_Y0, GAP_Y
+from edgeslice.verify import drc
 
 
 def test_expression_evaluator():
@@ -31,7 +33,7 @@ def test_via_stack_and_narrow_fet_are_drc_clean(tmp_path):
         via_stack(c, x, 2.89)
     gds = tmp_path / "p.gds"
     library.write_context(c, cells.build("es12t_tap"), gds)
-    m = v.magic_drc(gds, "es12t_primtest__ctx", tmp_path)
-    k = v.klayout_drc(gds, "es12t_primtest__ctx", tmp_path)
+    m = drc.magic_drc(gds, "es12t_primtest__ctx", tmp_path)
+    k = drc.klayout_drc(gds, "es12t_primtest__ctx", tmp_path)
     assert m.count == 0, m.rules
     assert k.count == 0, k.rules

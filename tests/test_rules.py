@@ -5,8 +5,8 @@ import re
 import pytest
 import yaml
 
-from edgeslice import rules
-from edgeslice.rules import RuleError
+from edgeslice.layout import rules
+from edgeslice.layout.rules import RuleError
 
 
 def test_table_loads_and_every_value_is_cited():

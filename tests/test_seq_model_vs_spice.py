@@ -7,14 +7,21 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from edgeslice import cells, library, seqcheck as sc, spice, tools, verification, verilog
+from edgeslice import cells, tools
+from edgeslice.cells import library
+from edgeslice.spice import ngspice as spice
+from edgeslice.spice.extract import extract
+from edgeslice.verify import model_vs_spice as sc
+from edgeslice.views import verilog
 
 SEQ = [n for n, s in cells.CELLS.items() if s.kind in cells.SEQ_KINDS]
 CORNERS = ("tt", "ss")
 CYCLES = 250                      # 1 us at 4 ns: one ngspice run (the recipes' "about 1 us")
 MODEL = verilog.LIB / "edgeslice_12t.v"
 
-pytestmark = pytest.mark.skipif(not SEQ, reason="no latch or flip-flop in cells.CELLS")
+
+def test_the_library_has_sequential_cells():
+    assert SEQ, "no latch or flip-flop in cells.CELLS: the model-against-SPICE check has nothing to run"
 
 
 def _seed(name: str, corner: str) -> int:
@@ -27,7 +34,7 @@ def spice_runs(tmp_path_factory):
     (in parallel)."""
     d = tmp_path_factory.mktemp("seqcheck")
     gds = library.build_all(names=SEQ, out=d)
-    rcx = {n: verification.extract(gds[n], n, d / "ext" / n)["rcx"] for n in SEQ}
+    rcx = {n: extract(gds[n], n, d / "ext" / n)["rcx"] for n in SEQ}
     jobs = {}
     for n in SEQ:
         for c in CORNERS:

@@ -1,5 +1,6 @@
 """Committed views equal the regenerated ones, byte for byte."""
-from edgeslice import cells, views
+from edgeslice import cells
+from edgeslice.views import cdl as views
 
 
 def test_committed_cdl_equals_regenerated():

@@ -1,0 +1,48 @@
+"""Cells: the layout functions of every cell (basic.py, seq.py) and the CELLS registry below.
+In: the layout room (rule table, primitives, template, column generator). Out: gdstk cells by
+name, each with its Spec (pins, function, kind); library.py writes their GDS and DRC contexts.
+"""
+from __future__ import annotations
+
+import gdstk
+
+from . import seq as seqcells
+from .basic import PAD_X, inverter, clkbuf, tie, fill, decap, tapcell
+from .spec import Spec, SEQ_KINDS, seq_arcs, evaluate
+
+
+def _specs(*specs):
+    return {s.name: s for s in specs}
+
+
+CELLS = _specs(
+    Spec("es12t_inv_x1", lambda: inverter(1), "logic", ("A",), {"Y": "~A"}, "inverter, 1 finger"),
+    Spec("es12t_inv_x2", lambda: inverter(2), "logic", ("A",), {"Y": "~A"}, "inverter, 2 fingers"),
+    Spec("es12t_inv_x4", lambda: inverter(4), "logic", ("A",), {"Y": "~A"}, "inverter, 4 fingers"),
+    Spec("es12t_clkbuf_x2", lambda: clkbuf(2), "logic", ("A",), {"X": "A"}, "clock buffer, 1 + 2 fingers"),
+    Spec("es12t_clkbuf_x4", lambda: clkbuf(4), "logic", ("A",), {"X": "A"}, "clock buffer, 1 + 4 fingers"),
+    Spec("es12t_clkbuf_x8", lambda: clkbuf(8), "logic", ("A",), {"X": "A"}, "clock buffer, 2 + 8 fingers"),
+    Spec("es12t_tiehi", lambda: tie(1), "tie", (), {"HI": "1'b1"}, "tie-high: HI driven by a pfet, no gate on a rail"),
+    Spec("es12t_tielo", lambda: tie(0), "tie", (), {"LO": "1'b0"}, "tie-low: LO driven by an nfet, no gate on a rail"),
+    Spec("es12t_tap", tapcell, "tap", doc="well and substrate ties (VPB to VPWR, VNB to VGND)"),
+    Spec("es12t_latp_x1", lambda: seqcells.latch(1), "latch", ("D", "GATE"), {"Q": "IQ"},
+         "transmission-gate D latch, transparent while GATE is high",
+         {"type": "latch", "clock": "GATE", "active": 1, "d": "D", "q": "Q"}),
+    Spec("es12t_latn_x1", lambda: seqcells.latch(0), "latch", ("D", "GATE_N"), {"Q": "IQ"},
+         "transmission-gate D latch, transparent while GATE_N is low",
+         {"type": "latch", "clock": "GATE_N", "active": 0, "d": "D", "q": "Q"}),
+    Spec("es12t_tgff_x1", seqcells.tgff, "ff", ("CLK", "D"), {"Q": "IQ"},
+         "transmission-gate master-slave D flip-flop, rising edge",
+         {"type": "ff", "clock": "CLK", "edge": "rising", "d": "D", "q": "Q"}),
+    Spec("es12t_fill_x1", lambda: fill(1), "fill", doc="filler, 1 site"),
+    Spec("es12t_fill_x2", lambda: fill(2), "fill", doc="filler, 2 sites"),
+    Spec("es12t_fill_x4", lambda: fill(4), "fill", doc="filler, 4 sites"),
+    Spec("es12t_decap_x4", lambda: decap(1), "decap", doc="decoupling capacitor, 4 sites, 1 finger pair"),
+    Spec("es12t_decap_x8", lambda: decap(3), "decap", doc="decoupling capacitor, 8 sites, 3 finger pairs"),
+)
+
+
+def build(name: str) -> gdstk.Cell:
+    if name not in CELLS:
+        raise KeyError(f"no cell named '{name}'; known cells: {', '.join(sorted(CELLS))}")
+    return CELLS[name].build()

@@ -1,0 +1,112 @@
+"""Build the layout of every cell, the library GDS and the DRC contexts (build outputs, never committed).
+
+build/gds/<cell>.gds            one cell
+build/gds/edgeslice_12t.gds      all cells
+build/ctx/<cell>__ctx.gds        tap | cell | tap on one row (DRC in context)
+build/ctx/es12t_array.gds        abutment array: rows of every cell twice, alternate rows mirrored
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import gdstk
+
+from .. import cells as _cells
+from ..layout.primitives import R, rect, snap
+from ..layout.template import H
+from ..paths import BUILD, LIBNAME
+
+
+def _lib():
+    # same unit/precision as the kit (um, 1 nm)
+    return gdstk.Library(LIBNAME, unit=1e-6, precision=1e-9)
+
+
+def cell_width(c: gdstk.Cell) -> float:
+    for p in c.get_polygons(layer=81, datatype=4):
+        (x0, _), (x1, _) = p.bounding_box()
+        return snap(x1 - x0)
+    raise ValueError(f"{c.name}: no areaid.sc outline")
+
+
+def place_rows(top: gdstk.Cell, rows: list[list]):
+    """Abut cells left to right; odd rows mirrored about x (MX) so they share a rail.  An entry
+    (cell, True) is also mirrored about y (MY, or R180 on an MX row), as a placer may flip it."""
+    import math
+    xmax = 0.0
+    for r, cells in enumerate(rows):
+        flip = r % 2 == 1
+        x = 0.0
+        for item in cells:
+            c, my = item if isinstance(item, tuple) else (item, False)
+            w = cell_width(c)
+            if not my:
+                top.add(gdstk.Reference(c, (x, (r + 1) * H if flip else r * H), x_reflection=flip))
+            elif not flip:
+                top.add(gdstk.Reference(c, (x + w, r * H), rotation=math.pi, x_reflection=True))
+            else:
+                top.add(gdstk.Reference(c, (x + w, (r + 1) * H), rotation=math.pi))
+            x = snap(x + w)
+        xmax = max(xmax, x)
+    rect(top, "prboundary", 0, 0, xmax, len(rows) * H)
+
+
+def build_all(names: list[str] | None = None, out: Path = BUILD) -> dict[str, Path]:
+    names = names or list(_cells.CELLS)
+    built = {n: _cells.build(n) for n in names}
+    tapc = built.get("es12t_tap") or _cells.build("es12t_tap")
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    (out / "ctx").mkdir(parents=True, exist_ok=True)
+    paths = {}
+    for n, c in built.items():
+        lib = _lib()
+        lib.add(c)
+        p = out / "gds" / f"{n}.gds"
+        lib.write_gds(p)
+        paths[n] = p
+    lib = _lib()
+    for c in built.values():
+        lib.add(c)
+    lib.write_gds(out / "gds" / f"{LIBNAME}.gds")
+    for n, c in built.items():
+        write_context(c, tapc, out / "ctx" / f"{n}__ctx.gds")
+    write_array(list(built.values()), tapc, out / "ctx" / "es12t_array.gds")
+    return paths
+
+
+def write_context(c: gdstk.Cell, tapc: gdstk.Cell, path: Path):
+    top = gdstk.Cell(f"{c.name}__ctx")
+    place_rows(top, [[tapc, c, tapc]])
+    lib = _lib()
+    lib.add(top, *({tapc, c}))
+    lib.write_gds(path)
+
+
+def write_array(cells: list[gdstk.Cell], tapc: gdstk.Cell, path: Path, nrows: int = 4):
+    """Each row: tap, every cell twice (abutting itself and the next), tap; the order rotates by
+    one per row so every cell also sits above and below different neighbours.  Alternate
+    instances are mirrored about y, so cells also meet left edge to left edge and right edge to
+    right edge (LEF SYMMETRY X Y lets a placer do that)."""
+    logic = [c for c in cells if c is not tapc]
+    rows = []
+    for r in range(nrows):
+        k = r % max(1, len(logic))
+        order = logic[k:] + logic[:k]
+        row, run = [tapc], 0.0
+        for c in order:
+            for _ in range(2):
+                w = cell_width(c)
+                # a tap whenever the next cell would put diffusion further than the table's tap
+                # pitch from the last tap (latchup.tap_pitch, from LU.2 / LU.3)
+                if run + w > R.latchup.tap_pitch - cell_width(tapc):
+                    row.append(tapc)
+                    run = 0.0
+                row.append((c, (len(row) + r) % 2 == 1))
+                run += w
+        row.append(tapc)
+        rows.append(row)
+    top = gdstk.Cell("es12t_array")
+    place_rows(top, rows)
+    lib = _lib()
+    lib.add(top, *(set(cells) | {tapc}))
+    lib.write_gds(path)

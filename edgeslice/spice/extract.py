@@ -1,0 +1,31 @@
+"""Magic extraction of a GDS to SPICE (magic_extract.tcl beside this file): a flat LVS netlist and an
+R+C netlist for simulation per cell, or a hierarchical LVS netlist of a block.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from .. import tools
+from ..tools import ToolError
+
+HERE = Path(__file__).resolve().parent
+
+# ------------------------------------------------------------------ extraction
+def extract(gds: Path, top: str, outdir: Path, mode: str = "cell") -> dict[str, Path]:
+    """Magic extraction (edgeslice/tcl/magic_extract.tcl). mode 'cell': flat LVS and R+C netlists;
+    'block': a hierarchical LVS netlist (one .subckt per subcell)."""
+    outdir.mkdir(parents=True, exist_ok=True)
+    out = tools.magic(HERE / "magic_extract.tcl", {"GDS": gds.resolve(), "TOP": top, "OUT": outdir.resolve(),
+                                                   "MODE": mode}, outdir, f"Magic extraction of {top}")
+    (outdir / f"{top}.extract.log").write_text(out)
+    if "EXTRACT_OK" not in out:
+        m = re.search(r"EXTRACT_FAIL: (.*)", out)
+        raise ToolError(f"Magic extraction of {top} ({gds}) failed: {m.group(1) if m else out[-400:]}")
+    paths = {k: outdir / f"{top}.{k}.spice" for k in (("lvs", "rcx") if mode == "cell" else ("lvs",))}
+    for k, p in paths.items():
+        if not p.exists():
+            raise ToolError(f"Magic extraction of {top}: {p} was not written")
+    return paths
+
+

@@ -1,0 +1,177 @@
+"""Icarus against ngspice, bit for bit: one seeded random stimulus for a latch or flip-flop, run
+through Icarus on its Verilog model (lib/verilog) and through ngspice on its extracted R+C netlist,
+Q sampled at the same instants and compared.
+
+The stimulus (generalising verification.simulate_sequential's idea): a clock of period `period`
+with the active phase in the second half of each cycle; D changes 0, 1 or 2 times per cycle at
+seeded random times, only where it is legal: never within `setup` before or `hold` after the
+capturing edge (flip-flop: its active edge; latch: its closing edge), nor, for a latch, within
+`settle` before a sample (so Q has followed D while transparent).  Q is sampled just before every
+clock edge, once the cell has captured for the first time.  In ngspice the edges are linear ramps
+of `ramp` ns (0-100 %) centred on the event times, which the Verilog testbench uses as they are;
+all times are whole picoseconds (PWL written in integer femtoseconds).  A spice sample is 1 above
+80 % of VDD, 0 below 20 %, and a mismatch in between.
+"""
+from __future__ import annotations
+
+import random
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import cells as _cells, tools
+from ..spice import ngspice as spice
+from ..tools import ToolError
+
+PERIOD = 4.0        # ns
+RAMP = 0.05         # ns, 0-100 % of every stimulus edge in ngspice
+SETUP = 0.8         # ns: no D change this long before the capturing / closing edge ...
+HOLD = 0.5          # ns: ... nor this long after it
+SETTLE = 1.2        # ns: Q is sampled at least this long after anything that moves it
+SAMPLE = 0.1        # ns: samples this long before a clock edge
+SPICE_OPTIONS = ".option method=gear"
+
+
+@dataclass
+class Stimulus:
+    """Times in integer picoseconds.  clock: [(t, level)], d: [(t, level)] (level after t; the
+    first entry at t = 0 is the initial level), samples: [t], end: the last time."""
+    clock: list = field(default_factory=list)
+    d: list = field(default_factory=list)
+    samples: list = field(default_factory=list)
+    end: int = 0
+
+
+def _ps(t_ns: float) -> int:
+    return int(round(t_ns * 1000))
+
+
+def stimulus(spec, seed: int, cycles: int, period: float = PERIOD) -> Stimulus:
+    """The seeded random stimulus of a latch or flip-flop (see the module text)."""
+    s = spec.seq
+    if not s or spec.kind not in _cells.SEQ_KINDS:
+        raise ToolError(f"edgeslice/cells.py: {spec.name} is not a latch or flip-flop (Spec.seq)")
+    ff = spec.kind == "ff"
+    act = (1 if s.get("edge", "rising") == "rising" else 0) if ff else int(s["active"])
+    rnd = random.Random(seed)
+    st = Stimulus()
+    st.clock.append((0, 1 - act))
+    st.d.append((0, rnd.randint(0, 1)))
+    dval = st.d[0][1]
+    P = _ps(period)
+    half = P // 2
+    first_capture = None
+    for k in range(cycles):
+        t0 = k * P
+        t_open, t_close = t0 + half, t0 + P          # active phase [t_open, t_close)
+        st.clock += [(t_open, act), (t_close, 1 - act)]
+        cap = t_open if ff else t_close               # the edge setup / hold refer to
+        # legal windows for D changes in this cycle
+        r = _ps(RAMP)
+        if ff:       # clear of the capturing edge: before it by SETUP, after it by HOLD
+            windows = [(t0 + r, cap - _ps(SETUP)), (cap + _ps(HOLD), t0 + P - r)]
+        else:        # opaque: after the last closing edge's HOLD; transparent: settled before the
+            # closing edge's SETUP and before the sample that ends the phase
+            windows = [(t0 + max(_ps(HOLD), r), t_open - r),
+                       (t_open + r, t_close - max(_ps(SETUP), _ps(SETTLE + SAMPLE)))]
+        n = rnd.choice((0, 1, 1, 2))
+        times = sorted(rnd.randint(a, b) for a, b in (rnd.choice(windows) for _ in range(n)) if b > a)
+        for t in times:
+            if t <= st.d[-1][0] + 2 * _ps(RAMP):
+                continue
+            dval ^= 1
+            st.d.append((t, dval))
+        if first_capture is None:
+            first_capture = cap
+        # samples just before both clock edges, once the cell has captured
+        for t in (t_open - _ps(SAMPLE), t_close - _ps(SAMPLE)):
+            if t > first_capture + _ps(SETTLE):
+                st.samples.append(t)
+    st.end = cycles * P + _ps(SETTLE)
+    return st
+
+
+# ------------------------------------------------------------------ Icarus
+def testbench(spec, st: Stimulus) -> str:
+    """A testbench driving the stimulus into the Verilog model and printing `S <k> <Q>` per sample."""
+    s = spec.seq
+    clk, d, q = s["clock"], s["d"], s["q"]
+    ev = [(t, 0, f"{clk} = 1'b{v};") for t, v in st.clock[1:]] + [(t, 1, f"{d} = 1'b{v};") for t, v in st.d[1:]]
+    ev += [(t, 2, f'$display("S {k} %b", {q});') for k, t in enumerate(st.samples)]
+    ev.sort()
+    L = ["`timescale 1ps / 1ps", "module tb;", f"    reg {clk} = 1'b{st.clock[0][1]};", f"    reg {d} = 1'b{st.d[0][1]};",
+         f"    wire {q};", f"    {spec.name} dut (.{clk}({clk}), .{d}({d}), .{q}({q}));", "    initial begin"]
+    now = 0
+    for t, _, act in ev:
+        if t > now:
+            L.append(f"        #{t - now};")
+            now = t
+        L.append(f"        {act}")
+    L += [f"        #{max(1, st.end - now)};", '        $display("TB_DONE");', "        $finish;", "    end", "endmodule"]
+    return "\n".join(L) + "\n"
+
+
+def run_icarus(model: Path, spec, st: Stimulus, workdir: Path, defines=(), specify: bool = True) -> list[str]:
+    """Q per sample ('0', '1', 'x', 'z') from Icarus on the model file."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    tb = workdir / f"{spec.name}_tb.v"
+    tb.write_text(testbench(spec, st))
+    tools.need("iverilog")
+    cmd = ["iverilog", "-g2012", *(["-gspecify"] if specify else []), "-Ttyp", *[f"-D{x}" for x in defines],
+           "-o", str(workdir / f"{spec.name}.vvp"), str(model.resolve()), str(tb)]
+    r = subprocess.run(cmd, capture_output=True, text=True, timeout=300)
+    if r.returncode != 0:
+        raise ToolError(f"iverilog {model}: {(r.stdout + r.stderr).strip().splitlines()[0]}")
+    r = subprocess.run(["vvp", "-n", str(workdir / f"{spec.name}.vvp")], capture_output=True, text=True, timeout=300)
+    if "TB_DONE" not in r.stdout:
+        raise ToolError(f"vvp {workdir / (spec.name + '.vvp')}: the testbench did not finish")
+    got = dict(re.findall(r"^S (\d+) (\S+)$", r.stdout, re.M))
+    return [got.get(str(k), "?") for k in range(len(st.samples))]
+
+
+# ------------------------------------------------------------------ ngspice
+def _pwl(events: list, vdd: float, end: int, ramp_ps: int) -> str:
+    """PWL in integer femtoseconds: each level change a ramp centred on its event time."""
+    pts = [(0, events[0][1])]
+    for t, v in events[1:]:
+        a, b = t * 1000 - ramp_ps * 500, t * 1000 + ramp_ps * 500
+        pts += [(a, pts[-1][1]), (b, v)]
+    pts.append((end * 1000, pts[-1][1]))
+    return " ".join(f"{t}e-15 {v * vdd:g}" for t, v in pts)
+
+
+def spice_deck(rcx: Path, spec, st: Stimulus, corner: str, models: Path, deck: Path, load_ff: float = 10.0) -> Path:
+    """One ngspice run of the whole stimulus, saving only v(Q), one .meas per sample."""
+    s = spec.seq
+    _, temp, vdd = spice.CORNERS[corner]
+    ports = spice.subckt_ports(rcx, spec.name)
+    conn = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", s["clock"]: "ck", s["d"]: "dd", s["q"]: "q"}
+    unknown = [p for p in ports if p not in conn]
+    if unknown:
+        raise ToolError(f"{rcx}: .subckt {spec.name} port(s) {', '.join(unknown)} have no role")
+    r = _ps(RAMP)
+    L = [f"* {spec.name}: Icarus-vs-ngspice stimulus at {corner}", f'.include "{models.resolve()}"',
+         f'.include "{rcx.resolve()}"', f".temp {temp}", SPICE_OPTIONS, f"Vpwr vpwr 0 {vdd}",
+         f"Vck ck 0 PWL({_pwl(st.clock, vdd, st.end, r)})", f"Vdd dd 0 PWL({_pwl(st.d, vdd, st.end, r)})",
+         "Xdut " + " ".join(conn[p] for p in ports) + f" {spec.name}", f"Cq q 0 {load_ff}f",
+         ".save v(q)", f".tran 10p {st.end * 1000}e-15 0 97.3p"]
+    L += [f".meas tran s{k} FIND v(q) AT={t * 1000}e-15" for k, t in enumerate(st.samples)]
+    L.append(".end")
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text("\n".join(L) + "\n")
+    return deck
+
+
+def run_spice(deck: Path, n: int, vdd: float) -> list[str]:
+    vals = spice.run_deck(deck, timeout=1800)
+    out = []
+    for k in range(n):
+        v = vals.get(f"s{k}")
+        out.append("?" if v is None else "1" if v > 0.8 * vdd else "0" if v < 0.2 * vdd else "~")
+    return out
+
+
+def compare(icarus: list, ngspice: list, st: Stimulus) -> list[tuple]:
+    """(sample index, time ps, Icarus, ngspice) of every mismatch."""
+    return [(k, st.samples[k], a, b) for k, (a, b) in enumerate(zip(icarus, ngspice)) if a != b]

@@ -1,0 +1,268 @@
+"""Liberty text: a small deterministic writer (groups, attributes, tables with fixed precision) and
+a reader for one cell's block of any Liberty file (ours, or the kit's read at run time), with the
+bilinear table lookup STA tools use.
+
+The writer never prints dates, paths or host names: the same results give the same bytes.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..tools import ToolError
+
+# fixed precision per quantity (Liberty units: ns, pF, pJ, nW)
+FMT = {"time": "{:.6f}", "cap": "{:.6f}", "energy": "{:.7f}", "power": "{:.8f}", "area": "{:.4f}"}
+
+
+def num(v: float, kind: str) -> str:
+    s = FMT[kind].format(v)
+    return "0" + s[2:] if s.startswith("-0") and float(s) == 0 else s   # no "-0.000000"
+
+
+# ------------------------------------------------------------------ writer
+@dataclass
+class Group:
+    """`kind (args) { attributes... subgroups... }`.  items keep their order: (name, value) pairs are
+    simple attributes (`name : value ;`), Group instances are nested groups, str items are written
+    verbatim (complex attributes such as index_1("..."), comments)."""
+    kind: str
+    args: str = ""
+    items: list = field(default_factory=list)
+
+    def attr(self, name: str, value, quote: bool = False):
+        self.items.append((name, f'"{value}"' if quote else str(value)))
+        return self
+
+    def raw(self, text: str):
+        self.items.append(text)
+        return self
+
+    def group(self, kind: str, args: str = "") -> "Group":
+        g = Group(kind, args)
+        self.items.append(g)
+        return g
+
+    def render(self, indent: int = 0) -> str:
+        pad = "    " * indent
+        arg = f'"{self.args}"' if self.args and not self.args.startswith('"') else self.args
+        out = [f"{pad}{self.kind} ({arg}) {{"]
+        for it in self.items:
+            if isinstance(it, Group):
+                out.append(it.render(indent + 1))
+            elif isinstance(it, tuple):
+                out.append(f"{pad}    {it[0]} : {it[1]};")
+            else:
+                out.extend(f"{pad}    {ln}" if ln else "" for ln in it.split("\n"))
+        out.append(f"{pad}}}")
+        return "\n".join(out)
+
+
+def table(g: Group, kind: str, template: str, index_1, index_2, values, fmt: str, ifmt=("time", "cap")) -> Group:
+    """A 1- or 2-D lookup table; values[i][j] for index_1[i], index_2[j]."""
+    t = g.group(kind, template)
+    t.raw(f'index_1("{", ".join(num(x, ifmt[0]) for x in index_1)}");')
+    if index_2 is not None:
+        t.raw(f'index_2("{", ".join(num(x, ifmt[1]) for x in index_2)}");')
+        rows = [", ".join(num(v, fmt) for v in row) for row in values]
+        t.raw("values(" + ", \\\n       ".join(f'"{r}"' for r in rows) + ");")
+    else:
+        t.raw(f'values("{", ".join(num(v, fmt) for v in values)}");')
+    return t
+
+
+# ------------------------------------------------------------------ reader
+_TOK = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|\\\n|[{}();:,]|[^\s{}();:,"]+', re.S)
+
+
+@dataclass
+class LGroup:
+    kind: str
+    args: list
+    attrs: dict = field(default_factory=dict)        # simple attributes (last wins)
+    complex: dict = field(default_factory=dict)      # name -> list of arg lists
+    groups: list = field(default_factory=list)
+
+    def sub(self, kind: str, name: str | None = None) -> list["LGroup"]:
+        return [g for g in self.groups if g.kind == kind and (name is None or (g.args and g.args[0] == name))]
+
+
+def _unq(s: str) -> str:
+    return s[1:-1] if s.startswith('"') and s.endswith('"') else s
+
+
+def parse(text: str, where: str = "liberty") -> LGroup:
+    """Parse one group (e.g. a whole file or one cell's block) into LGroup; raises ToolError."""
+    toks = [t for t in _TOK.findall(text) if not t.startswith("/*") and t != "\\\n"]
+    pos = 0
+
+    def err(msg):
+        raise ToolError(f"{where}: Liberty parse error: {msg} (token {pos})")
+
+    def args_until_close():
+        nonlocal pos
+        out, cur = [], []
+        while pos < len(toks) and toks[pos] != ")":
+            t = toks[pos]
+            pos += 1
+            if t == ",":
+                out.append(" ".join(cur))
+                cur = []
+            else:
+                cur.append(_unq(t))
+        if pos >= len(toks):
+            err("unclosed (")
+        pos += 1
+        if cur:
+            out.append(" ".join(cur))
+        return out
+
+    def group_body(g: LGroup):
+        nonlocal pos
+        while pos < len(toks):
+            t = toks[pos]
+            if t == "}":
+                pos += 1
+                return g
+            if t == ";":
+                pos += 1
+                continue
+            name = t
+            pos += 1
+            if pos < len(toks) and toks[pos] == ":":
+                pos += 1
+                vals = []
+                while pos < len(toks) and toks[pos] not in (";", "}"):
+                    vals.append(_unq(toks[pos]))
+                    pos += 1
+                g.attrs[name] = " ".join(vals)
+            elif pos < len(toks) and toks[pos] == "(":
+                pos += 1
+                a = args_until_close()
+                if pos < len(toks) and toks[pos] == "{":
+                    pos += 1
+                    g.groups.append(group_body(LGroup(name, a)))
+                else:
+                    g.complex.setdefault(name, []).append(a)
+            else:
+                err(f"unexpected '{name}'")
+        err("unclosed {")
+
+    if len(toks) < 3 or toks[1] != "(":
+        err("no top group")
+    kind = toks[0]
+    pos = 2
+    a = args_until_close()
+    if pos >= len(toks) or toks[pos] != "{":
+        err("group without body")
+    pos += 1
+    return group_body(LGroup(kind, a))
+
+
+def cell_block(text: str, cell: str) -> str | None:
+    """The text of `cell ("<cell>") { ... }` in a Liberty file, or None."""
+    m = re.search(r'\bcell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text)
+    if not m:
+        return None
+    depth, i = 0, m.end() - 1
+    while i < len(text):
+        c = text[i]
+        if c == "{":
+            depth += 1
+        elif c == "}":
+            depth -= 1
+            if depth == 0:
+                return text[m.start():i + 1]
+        i += 1
+    return None
+
+
+def read_cell(path: Path, cell: str, text: str | None = None) -> LGroup | None:
+    text = text if text is not None else path.read_text()
+    blk = cell_block(text, cell)
+    return parse(blk, f"{path} cell {cell}") if blk else None
+
+
+def cell_names(text: str) -> list[str]:
+    return re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', text, re.M)
+
+
+@dataclass
+class Table:
+    index_1: list
+    index_2: list
+    values: list          # values[i][j]
+
+    def lookup(self, x1: float, x2: float) -> float:
+        """Bilinear interpolation (linear extrapolation outside) on the raw index values, as OpenSTA does."""
+        def seg(idx, x):
+            if len(idx) == 1:
+                return 0, 0, 0.0
+            k = 0
+            while k < len(idx) - 2 and x > idx[k + 1]:
+                k += 1
+            return k, k + 1, (x - idx[k]) / (idx[k + 1] - idx[k])
+        i0, i1, fx = seg(self.index_1, x1)
+        if not self.index_2:
+            v = self.values[0] if isinstance(self.values[0], list) else self.values
+            return v[i0] + fx * (v[i1] - v[i0])
+        j0, j1, fy = seg(self.index_2, x2)
+        v = self.values
+        a = v[i0][j0] + fy * (v[i0][j1] - v[i0][j0])
+        b = v[i1][j0] + fy * (v[i1][j1] - v[i1][j0])
+        return a + fx * (b - a)
+
+
+def _floats(s: str) -> list[float]:
+    return [float(x) for x in s.replace(",", " ").split()]
+
+
+def get_table(g: LGroup) -> Table:
+    if "index_1" not in g.complex:                       # a scalar table
+        v = _floats(" ".join(g.complex["values"][0]))
+        return Table([0.0], [], v)
+    i1 = _floats(" ".join(g.complex["index_1"][0]))
+    i2 = _floats(" ".join(g.complex["index_2"][0])) if "index_2" in g.complex else []
+    rows = [_floats(r) for r in g.complex["values"][0]]
+    if i2 and len(rows) != len(i1):
+        raise ToolError(f"table {g.kind}: {len(rows)} rows for {len(i1)} index_1 values")
+    return Table(i1, i2, rows if i2 else rows[0] if len(rows) == 1 else [x for r in rows for x in r])
+
+
+def timing_tables(cell: LGroup, out_pin: str, related: str) -> dict[str, Table]:
+    """cell_rise/cell_fall/rise_transition/fall_transition of the first combinational timing group
+    of out_pin related to `related`."""
+    for p in cell.sub("pin", out_pin):
+        for t in p.sub("timing"):
+            if t.attrs.get("related_pin") == related:
+                return {g.kind: get_table(g) for g in t.groups
+                        if g.kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    return {}
+
+
+def power_tables(cell: LGroup, out_pin: str, related: str) -> dict[str, Table]:
+    for p in cell.sub("pin", out_pin):
+        for ip in p.sub("internal_power"):
+            if ip.attrs.get("related_pin") == related:
+                return {g.kind: get_table(g) for g in ip.groups if g.kind in ("rise_power", "fall_power")}
+    return {}
+
+
+def timing_group_tables(cell: LGroup, pin: str, related: str, timing_type: str) -> dict[str, Table]:
+    """Every table of the timing group of `pin` with this related_pin and timing_type (setup_rising,
+    hold_falling, min_pulse_width, rising_edge, ...), by table kind; {} if there is none."""
+    for p in cell.sub("pin", pin):
+        for t in p.sub("timing"):
+            if t.attrs.get("related_pin") == related and t.attrs.get("timing_type", "combinational") == timing_type:
+                return {g.kind: get_table(g) for g in t.groups if "values" in g.complex}
+    return {}
+
+
+def pin_power_tables(cell: LGroup, pin: str) -> dict[str, Table]:
+    """rise_power / fall_power of an input pin's own internal_power group (no related_pin)."""
+    for p in cell.sub("pin", pin):
+        for ip in p.sub("internal_power"):
+            if "related_pin" not in ip.attrs:
+                return {g.kind: get_table(g) for g in ip.groups if g.kind in ("rise_power", "fall_power")}
+    return {}
