@@ -18,7 +18,7 @@ Written by `make block` (edgeslice/flow.py); the picture is `es_block.png`.
 | clock / CTS | clock clk, CTS with es12t_clkbuf_x2 es12t_clkbuf_x4 es12t_clkbuf_x8 |
 | gate-level simulation (plain) | pass: 920 checks passed |
 | gate-level simulation (power_pins) | pass: 920 checks passed |
-| same netlist through ORFS's Makefile on the platform | 6_final.gds in 61.2 s; Magic DRC 0, KLayout DRC 0; logic cells after ORFS's resizer: clkbuf_x2 30, inv_x1 8, inv_x2 4, inv_x4 4, latn_x1 1, latp_x1 1, tgff_x1 1, tiehi 1, tielo 1 |
+| same netlist through ORFS's Makefile on the platform | 6_final.gds; Magic DRC 0, KLayout DRC 0; logic cells after ORFS's resizer: clkbuf_x2 30, inv_x1 8, inv_x2 4, inv_x4 4, latn_x1 1, latp_x1 1, tgff_x1 1, tiehi 1, tielo 1 |
 
 Cells used:
 
@@ -69,5 +69,3 @@ Timing (OpenSTA, extracted SPEF from OpenRCX, input slew 0.1 ns, output load 5 f
 | y[13] | 2.116 / 2.104 | 2.164 / 2.148 |
 | y[14] | 2.210 / 2.194 | 2.342 / 2.315 |
 | y[15] | 2.188 / 2.180 | 2.284 / 2.283 |
-
-Run time (s): platform 0.1, openroad 12.2, merge 2.3, magic_drc 1.6, klayout_drc 4.6, lvs 0.8, sta 0.1, sim 0.1, orfs 67.6, png 2.5, total 91.9
