@@ -69,7 +69,7 @@ def cores() -> int:
 
 
 def layout_png(gds: Path, cell: str, out: Path, width: int, text: bool = True, what: str = "") -> Path:
-    """A PNG of one cell of a GDS, drawn by KLayout (klayout -zz, edgeslice/klayout/png.py) with the
+    """A PNG of one cell of a GDS, drawn by KLayout (klayout -zz, edgeslice/views/klayout_png.py) with the
     kit's layer properties; text=False leaves labels out (fonts differ between machines)."""
     what = what or f"PNG of {cell}"
     out.parent.mkdir(parents=True, exist_ok=True)

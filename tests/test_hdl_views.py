@@ -392,7 +392,7 @@ def test_blackbox_read_by_yosys(tmp_path):
 
 def test_unknown_kind_is_refused():
     from edgeslice.cells import Spec
-    with pytest.raises(ValueError, match="edgeslice/cells.py: cell t has kind 'flop'"):
+    with pytest.raises(ValueError, match="edgeslice/cells/__init__.py: cell t has kind 'flop'"):
         verilog.check_spec(Spec("t", None, "flop"))
 
 

@@ -1,4 +1,4 @@
-"""Sequential cells drawn by the column generator (edgeslice/cellgen.py).
+"""Sequential cells drawn by the column generator (edgeslice/layout/colgen.py).
 
 Work in progress towards release 0.1's sequential set (issue 5): the layouts pass DRC in context
 and LVS against their hand-written schematics, and are simulated for their function; they join

@@ -211,7 +211,7 @@ class Roles:
         elif s.get("type") == "latch":
             act = int(s["active"])
         else:
-            raise ValueError(f"edgeslice/cells.py: cell {spec.name} has no latch / ff description (Spec.seq)")
+            raise ValueError(f"edgeslice/cells/__init__.py: cell {spec.name} has no latch / ff description (Spec.seq)")
         return cls(s["type"], s["clock"], s["d"], s["q"], act)
 
     def level(self, on: bool, vdd: float) -> float:

@@ -410,7 +410,7 @@ def sdc_text(clock: str, period: float = 10.0, io_delay: float = 0.2) -> str:
     src = f" [get_ports {clock}]" if clock else ""
     io = io_delay * period
     inputs = "[all_inputs -no_clocks]" if clock else "[all_inputs]"
-    return (f"# es_block constraints for the ORFS run (edgeslice/flow.py); {'virtual clock: no sequential cell yet' if not clock else 'clock ' + clock}\n"
+    return (f"# es_block constraints for the ORFS run (edgeslice/flow/block.py); {'virtual clock: no sequential cell yet' if not clock else 'clock ' + clock}\n"
             f"create_clock -name {name} -period {period}{src}\n"
             f"set_input_delay {io:g} -clock {name} {inputs}\n"
             f"set_output_delay {io:g} -clock {name} [all_outputs]\n")
@@ -425,7 +425,7 @@ def orfs(work: Path, platform: Path, netlist: Path, clock: str, die: str, core: 
     d.mkdir(parents=True, exist_ok=True)
     (d / f"{TOP}.sdc").write_text(sdc_text(clock))
     (d / "config.mk").write_text(
-        f"# es_block on {PLATFORM} through ORFS's Makefile; written by edgeslice/flow.py\n"
+        f"# es_block on {PLATFORM} through ORFS's Makefile; written by edgeslice/flow/block.py\n"
         f"export PLATFORM = {PLATFORM}\nexport DESIGN_NAME = {TOP}\nexport DESIGN_NICKNAME = {TOP}\n"
         f"export SYNTH_NETLIST_FILES = {netlist.resolve()}\nexport SDC_FILE = {d / (TOP + '.sdc')}\n"
         f"export DIE_AREA = {die}\nexport CORE_AREA = {core}\nexport PLACE_DENSITY = 0.6\n")
@@ -607,7 +607,7 @@ def summary(res: BlockResult, times: bool = False) -> str:
     report holds design figures, so regenerating it leaves the tree clean)."""
     f = res.figures
     L = [f"# {TOP} on the {PLATFORM} platform (derived from ORFS {KIT})", "",
-         "Written by `make block` (edgeslice/flow.py); the picture is `es_block.png`.", "",
+         "Written by `make block` (edgeslice/flow/block.py); the picture is `es_block.png`.", "",
          f"**Verdict: {'PASS' if res.ok else 'FAIL'}**", ""]
     if res.problems:
         L += ["Problems:", ""] + [f"- {p}" for p in res.problems] + [""]

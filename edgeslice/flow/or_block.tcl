@@ -3,7 +3,7 @@
 # openroad -exit -no_init or_block.tcl, run in the work dir.  Reads the platform like ORFS does:
 # env PLATFORM_DIR (the derived platform), VERILOG, TOP, DIE, CORE (um, "x0 y0 x1 y1"),
 # PLACE_DENSITY, CLOCK_PORT (empty: no CTS), NUM_CORES, and the names the platform's config.mk
-# exports (read by edgeslice/flow.py from it and passed on): TECH_LEF, SC_LEF, LIB_FILES, PLACE_SITE,
+# exports (read by edgeslice/flow/block.py from it and passed on): TECH_LEF, SC_LEF, LIB_FILES, PLACE_SITE,
 # TAP_CELL_NAME, FILL_CELLS, CTS_BUF_LIST, CTS_ROOT_BUF, MIN_ROUTING_LAYER, MAX_ROUTING_LAYER,
 # MIN_CLK_ROUTING_LAYER, IO_PLACER_H, IO_PLACER_V, RCX_RULES, CDL_FILE.
 # Prints STEP lines, the figures (FIG key value) and OPENROAD_OK at the end; any Tcl error stops

@@ -76,7 +76,7 @@ def netlist(names=None) -> str:
     outs += [t for t in ties if t not in used]
     ports = ["in", "out", *outs]
     wires = [f"n{i}" for i in range(1, k + 1)] + [t for t in ties if t in used]
-    L = [f"// {LIBNAME} placement check: one instance of every cell (edgeslice/place.py)",
+    L = [f"// {LIBNAME} placement check: one instance of every cell (edgeslice/flow/place.py)",
          f"module {TOP} ({', '.join(ports)});",
          "    input in;",
          "    output out;"]

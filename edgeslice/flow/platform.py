@@ -5,14 +5,14 @@ written here; everything else is read from $FLOW_HOME/platforms/sky130hd when th
   config.mk          sky130hd's, with our LEF/Liberty/GDS/CDL, site, tap, tie, fill, buffer and
                      clock-buffer cells in place of the kit's, and the kit's cell-specific mapping
                      files dropped (no sky130_fd_sc_hd cell is named anywhere in the platform)
-  make_tracks.tcl    li1 and met1 from our pin grid (edgeslice.template / rules), met2..met5 as sky130hd
+  make_tracks.tcl    li1 and met1 from our pin grid (edgeslice.layout.template / rules), met2..met5 as sky130hd
   tapcell.tcl        es12t_tap; -distance from latchup.tap_pitch (see tap_distance())
   pdn.tcl            sky130hd's, with the met1 followpins at our rail width and row pitch
   lef/edgeslice12t.tlef  sky130hd's tech LEF with SITE es12t (template SW x H) added after its sites
                      (ORFS reads one TECH_LEF and one SC_LEF; the site must precede the cells)
   edgeslice12t.lyt   sky130hd's KLayout tech (layer map), reading our LEFs
   lef/ lib/ gds/ cdl/  our views: the cell LEF, the three Liberty corners, the library GDS built
-                     from source (edgeslice.library.build_all), the CDL
+                     from source (edgeslice.cells.library.build_all), the CDL
   setRC.tcl          sky130hd's, plus: no es12t cell is a clock-only buffer for the resizer (see
                      setrc_text(); ORFS sources it before every resizer and CTS step)
   fastroute.tcl, rcx_patterns.rules, fill.json, *.lyp: copied from sky130hd unchanged
@@ -150,7 +150,7 @@ def setrc_text(kit_text: str) -> str:
 def tapcell_text() -> str:
     return (f"# {PLATFORM} taps: es12t_tap, checkerboard.  latchup.tap_pitch = {_f(R.latchup.tap_pitch)} um\n"
             f"# (rules/sky130.yaml, LU.2/LU.3); tapcell puts a row's taps 2 x distance apart, so\n"
-            f"# distance = tap_pitch / 2 on the site grid (edgeslice/flow.py tap_distance()).\n"
+            f"# distance = tap_pitch / 2 on the site grid (edgeslice/flow/platform.py tap_distance()).\n"
             f"tapcell \\\n  -distance {_f(tap_distance())} \\\n  -tapcell_master \"$::env(TAP_CELL_NAME)\" \\\n  -endcap_master \"$::env(TAP_CELL_NAME)\"\n")
 
 
@@ -159,7 +159,7 @@ def site_lef_text() -> str:
 
 
 def tech_lef_text(kit_text: str, where: str = "tlef") -> str:
-    """sky130hd's tech LEF with SITE es12t (edgeslice.template SW x H, the text of lib/lef's site
+    """sky130hd's tech LEF with SITE es12t (edgeslice.layout.template SW x H, the text of lib/lef's site
     LEF) after the kit's sites: ORFS reads one TECH_LEF and one SC_LEF, and the site must be known
     before the cell LEF."""
     m = re.search(rf"^SITE {SITE}\n.*?^END {SITE}\n", site_lef_text(), re.M | re.S)
@@ -169,7 +169,7 @@ def tech_lef_text(kit_text: str, where: str = "tlef") -> str:
     if any(x.group(1) == SITE for x in sites):
         raise ToolError(f"{where}: already defines SITE {SITE}")
     at = sites[-1].end()
-    return (kit_text[:at] + f"\n# {PLATFORM}: SITE {SITE} from edgeslice.template ({_f(SW)} x {_f(H)} um), added by edgeslice/flow.py\n"
+    return (kit_text[:at] + f"\n# {PLATFORM}: SITE {SITE} from edgeslice.layout.template ({_f(SW)} x {_f(H)} um), added by edgeslice/flow/platform.py\n"
             + m.group(0) + kit_text[at:])
 
 
@@ -224,7 +224,7 @@ def config_added() -> dict[str, str]:
 
 def config_mk_text(kit_text: str, where: str = "config.mk") -> str:
     over, seen = config_overrides(), set()
-    out = [f"# {PLATFORM}: ORFS platform derived from $FLOW_HOME/platforms/{KIT}/config.mk by edgeslice/flow.py.",
+    out = [f"# {PLATFORM}: ORFS platform derived from $FLOW_HOME/platforms/{KIT}/config.mk by edgeslice/flow/platform.py.",
            f"# Variables after an 'edgeslice:' comment differ from {KIT}; the rest is {KIT}'s text.", ""]
     for var, chunk in _mk_statements(kit_text):
         if var in over:
@@ -285,7 +285,7 @@ def write_platform(out: Path | None = None, build: Path = BUILD) -> Path:
         if not p.is_file():
             raise ToolError(f"{p}: view missing; run `make views`")
     if site_lef.read_text() != site_lef_text():
-        raise ToolError(f"{site_lef}: differs from edgeslice.template ({SITE} {SW} x {H}); run `make views`")
+        raise ToolError(f"{site_lef}: differs from edgeslice.layout.template ({SITE} {SW} x {H}); run `make views`")
     check_views(cell_lef, cdl, libs)
     if out.exists():
         shutil.rmtree(out)
@@ -322,9 +322,9 @@ def check_views(cell_lef: Path, cdl: Path, libs: dict[str, Path], names=None) ->
     for p, have in found.items():
         miss = [n for n in names if n not in have]
         if miss:
-            raise ToolError(f"{p}: no {', '.join(miss)} (edgeslice/cells.py has them); run `make views`")
+            raise ToolError(f"{p}: no {', '.join(miss)} (edgeslice/cells/ has them); run `make views`")
     for c, p in libs.items():
         have = set(re.findall(r'^\s*cell\s*\(\s*"?([\w]+)"?\s*\)', p.read_text(), re.M))
         miss = [n for n in names if n not in have and _cells.CELLS[n].kind not in ("fill", "tap")]
         if miss:
-            raise ToolError(f"{p}: no {', '.join(miss)} (edgeslice/cells.py has them); run `make lib`")
+            raise ToolError(f"{p}: no {', '.join(miss)} (edgeslice/cells/ has them); run `make lib`")

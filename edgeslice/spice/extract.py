@@ -13,7 +13,7 @@ HERE = Path(__file__).resolve().parent
 
 # ------------------------------------------------------------------ extraction
 def extract(gds: Path, top: str, outdir: Path, mode: str = "cell") -> dict[str, Path]:
-    """Magic extraction (edgeslice/tcl/magic_extract.tcl). mode 'cell': flat LVS and R+C netlists;
+    """Magic extraction (edgeslice/spice/magic_extract.tcl). mode 'cell': flat LVS and R+C netlists;
     'block': a hierarchical LVS netlist (one .subckt per subcell)."""
     outdir.mkdir(parents=True, exist_ok=True)
     out = tools.magic(HERE / "magic_extract.tcl", {"GDS": gds.resolve(), "TOP": top, "OUT": outdir.resolve(),

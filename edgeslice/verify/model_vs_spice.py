@@ -51,7 +51,7 @@ def stimulus(spec, seed: int, cycles: int, period: float = PERIOD) -> Stimulus:
     """The seeded random stimulus of a latch or flip-flop (see the module text)."""
     s = spec.seq
     if not s or spec.kind not in _cells.SEQ_KINDS:
-        raise ToolError(f"edgeslice/cells.py: {spec.name} is not a latch or flip-flop (Spec.seq)")
+        raise ToolError(f"edgeslice/cells/__init__.py: {spec.name} is not a latch or flip-flop (Spec.seq)")
     ff = spec.kind == "ff"
     act = (1 if s.get("edge", "rising") == "rising" else 0) if ff else int(s["active"])
     rnd = random.Random(seed)

@@ -2,9 +2,9 @@
 committed files equal the regenerated ones.
 
 lib/cdl/edgeslice_12t.cdl : the hand-written schematics/<cell>.cdl, concatenated in library order.
-lib/verilog/edgeslice_12t.v, edgeslice_12t_bb.v : from the cell Specs (edgeslice/verilog.py).
+lib/verilog/edgeslice_12t.v, edgeslice_12t_bb.v : from the cell Specs (edgeslice/views/verilog.py).
 lib/lef/es12t_site.lef, edgeslice_12t.lef : the site, and Magic `lef write` of the built layout
-    (edgeslice/lef.py).
+    (edgeslice/views/lef.py).
 """
 from __future__ import annotations
 

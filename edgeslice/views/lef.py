@@ -1,6 +1,6 @@
 """LEF views: the site, and every cell's abstract derived from its layout by Magic `lef write`.
 
-lib/lef/es12t_site.lef     SITE es12t (size from edgeslice.template SW x H); read after the
+lib/lef/es12t_site.lef     SITE es12t (size from edgeslice.layout.template SW x H); read after the
                            sky130hd tech LEF and before the cell LEF
 lib/lef/edgeslice_12t.lef  every cell: CLASS, FOREIGN, ORIGIN, SIZE (the 81/4 outline), SYMMETRY X Y,
                            SITE es12t, pins with DIRECTION / USE (from the Spec) and their shapes:
@@ -44,7 +44,7 @@ def _f(v: float) -> str:
 
 
 def site_text() -> str:
-    return (f"# SITE {SITE} of {LIBNAME}: written by `make views` (edgeslice/lef.py) from edgeslice/template.py.\n"
+    return (f"# SITE {SITE} of {LIBNAME}: written by `make views` (edgeslice/views/lef.py) from edgeslice/layout/template.py.\n"
             "# Read it after the sky130hd tech LEF and before the cell LEF.\n"
             "VERSION 5.7 ;\n"
             f"SITE {SITE}\n"
@@ -108,7 +108,7 @@ def _macro_block(text: str, name: str) -> str:
 def lef_text(gds: Path, workdir: Path, names=None) -> str:
     names = names or list(_cells.CELLS)
     texts = magic_lef(gds, workdir, names)
-    head = (f"# {LIBNAME}: cell abstracts, written by `make views` (edgeslice/lef.py) from the layout\n"
+    head = (f"# {LIBNAME}: cell abstracts, written by `make views` (edgeslice/views/lef.py) from the layout\n"
             "# with Magic `lef write`. Needs SITE es12t: read es12t_site.lef first.\n"
             "VERSION 5.7 ;\n"
             "BUSBITCHARS \"[]\" ;\n"

@@ -40,16 +40,16 @@ SENSE = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
 
 def check_spec(spec) -> None:
     if spec.kind not in KINDS:
-        raise ValueError(f"edgeslice/cells.py: cell {spec.name} has kind '{spec.kind}'; "
+        raise ValueError(f"edgeslice/cells/__init__.py: cell {spec.name} has kind '{spec.kind}'; "
                          f"known kinds: {', '.join(KINDS)}")
     if spec.kind in ("tap", "fill", "decap") and (spec.inputs or spec.outputs):
-        raise ValueError(f"edgeslice/cells.py: {spec.kind} cell {spec.name} must have no signal pins")
+        raise ValueError(f"edgeslice/cells/__init__.py: {spec.kind} cell {spec.name} must have no signal pins")
     if spec.kind in _cells.SEQ_KINDS:
         s = spec.seq or {}
         need = {"clock", "d", "q"}
         if not need <= set(s) or {s["clock"], s["d"]} != set(spec.inputs) or list(spec.outputs) != [s["q"]] \
                 or spec.outputs[s["q"]] != "IQ":
-            raise ValueError(f"edgeslice/cells.py: {spec.kind} cell {spec.name} needs seq with clock, d, q naming its "
+            raise ValueError(f"edgeslice/cells/__init__.py: {spec.kind} cell {spec.name} needs seq with clock, d, q naming its "
                              f"inputs {list(spec.inputs)} and its one output, whose function is \"IQ\"")
         return
     for o, e in spec.outputs.items():
@@ -195,7 +195,7 @@ def seq_specify(spec) -> list[str]:
             e = "posedge" if a["level"] == "high" else "negedge"
             out.append(f"$width({e} {a['pin']}, 0:0:0, 0, notifier);")
         else:
-            raise ValueError(f"edgeslice/cells.py: seq_arcs of {spec.name} has an arc of unknown kind '{k}'")
+            raise ValueError(f"edgeslice/cells/__init__.py: seq_arcs of {spec.name} has an arc of unknown kind '{k}'")
     # Icarus implements no timing checks (with -gspecify it warns and drops each): they are hidden
     # from Icarus only; its paths stay
     paths = [x for x in out if not x.startswith("$")]
@@ -258,7 +258,7 @@ def verilog_text(blackbox: bool = False, names=None) -> str:
     what = "blackbox (port-only) modules" if blackbox else "functional and timing models"
     head = [
         f"// {LIBNAME}: {what} of every cell.",
-        "// Written by `make views` (edgeslice/verilog.py) from edgeslice/cells.py; do not edit.",
+        "// Written by `make views` (edgeslice/views/verilog.py) from the Specs in edgeslice/cells/; do not edit.",
         "// `define USE_POWER_PINS for the VPWR/VGND/VPB/VNB ports"
         + ("." if blackbox else "; `define FUNCTIONAL to leave out the specify blocks."),
         "",

@@ -1,5 +1,5 @@
 // edgeslice_12t: functional and timing models of every cell.
-// Written by `make views` (edgeslice/verilog.py) from edgeslice/cells.py; do not edit.
+// Written by `make views` (edgeslice/views/verilog.py) from the Specs in edgeslice/cells/; do not edit.
 // `define USE_POWER_PINS for the VPWR/VGND/VPB/VNB ports; `define FUNCTIONAL to leave out the specify blocks.
 
 `timescale 1ns / 1ps

@@ -1,6 +1,6 @@
 # es_block on the edgeslice12t platform (derived from ORFS sky130hd)
 
-Written by `make block` (edgeslice/flow.py); the picture is `es_block.png`.
+Written by `make block` (edgeslice/flow/block.py); the picture is `es_block.png`.
 
 **Verdict: PASS**
 
