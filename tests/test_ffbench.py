@@ -128,7 +128,21 @@ def test_bad_input_is_a_one_line_error(tmp_path):
 
 
 def test_reduced_models_hold_the_kit_devices(tmp_path):
+    """Both sides on the kit's continuous models; the kit cells' special_nfet_01v8 from the same section."""
     text = fb.models_file("tt", tmp_path).read_text()
-    for d in ("nfet_01v8__", "pfet_01v8__", "pfet_01v8_hvt__", "all.spice"):
+    for d in ("combined/continuous/models_fet.spice", "combined/continuous/parameters_fet_tt.spice",
+              "sky130_fd_pr__special_nfet_01v8__tt"):
         assert d in text
-    assert spice.CORNERS["tt"][0] in text
+    assert "libs.tech/ngspice" not in text
+
+
+def test_leakage_does_not_move_with_gmin(quick):
+    """The bench's gmin is small enough: 100x smaller moves the mean by under 0.5 %, on both sides;
+    ngspice's default (1e-12 S) reads more."""
+    res, _ = quick
+    for n in (OURS, KIT):
+        bg = res["tt"][n]["leak"]["by_gmin"]
+        ours, low, default = bg[f"{spice.LEAK_GMIN:g}"], bg[f"{spice.LEAK_GMIN / 100:g}"], bg["1e-12"]
+        assert ours == pytest.approx(low, rel=5e-3), (n, bg)
+        assert res["tt"][n]["leak"]["mean"] == ours
+        assert default > ours, (n, bg)

@@ -296,14 +296,14 @@ def test_damaged_sequential_liberty_is_caught(char, offgrid, tmp_path):
 
 
 def test_reduced_models_equal_the_full_kit_lib(char, tmp_path):
-    """spice.model_file (the reduced file) gives the numbers of `.lib sky130.lib.spice tt`, for one
-    arc of es12t_inv_x1 at one point."""
+    """spice.model_file (the reduced file) gives the numbers of `.lib combined/sky130.lib.spice tt`,
+    for one arc of es12t_inv_x1 at one point (tests/test_models.py: every device at every corner)."""
     spec = cells.CELLS["es12t_inv_x1"]
     arc = ch.arcs_for(spec)[0]
     rcx = ch.rcx_path(char["build"], spec.name)
     reduced = spice.model_file("tt", tmp_path / "models")
     full = tmp_path / "full.spice"
-    full.write_text(f'.lib "{tools.pdk() / "libs.tech" / "ngspice" / "sky130.lib.spice"}" tt\n')
+    full.write_text(f'.lib "{spice.models_source()[1]}" tt\n')
     got = {}
     for tag, m in (("reduced", reduced), ("full", full)):
         deck, _ = ch.arc_deck(spec, rcx, m, "tt", arc, [0.1], [0.02], tmp_path, points=[(0, 0)], name=tag)

@@ -17,8 +17,8 @@ Every inverter and every device under test is a Magic R+C extraction: ours from 
 (edgeslice.library.build_all), the kit's (sky130_fd_sc_hd dfxtp_1 / dlxtp_1 / dlxtn_1, simulation
 references only) from the kit's GDS read at run time from $PDK_ROOT, written as a one-cell GDS into
 build/ffbench/kit/ and extracted with the same verification.extract.  Both sides run on the same
-reduced model file (models_file below: the kit's corner file entries for nfet_01v8, pfet_01v8 and
-pfet_01v8_hvt, the nfet file also holding special_nfet_01v8).  Definitions: see DEFINITIONS.
+reduced model file (models_file below: the kit's continuous models, libs.tech/combined, for
+nfet_01v8, pfet_01v8 and pfet_01v8_hvt, and the section's special_nfet_01v8).  Definitions: see DEFINITIONS.
 """
 from __future__ import annotations
 
@@ -56,7 +56,8 @@ KIT_SEQ = {"sky130_fd_sc_hd__dfxtp_1": {"type": "ff", "clock": "CLK", "edge": "r
            "sky130_fd_sc_hd__dlxtn_1": {"type": "latch", "clock": "GATE_N", "active": 0, "d": "D", "q": "Q"}}
 BUF_IN = "es12t_inv_x1"          # both stages of the clock and data drivers
 BUF_OUT = ("es12t_inv_x1", "es12t_inv_x2")
-KIT_DEVICES = ("nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")   # special_nfet_01v8 lives in the nfet_01v8 file
+KIT_DEVICES = ("nfet_01v8", "pfet_01v8", "pfet_01v8_hvt", "special_nfet_01v8")   # the kit cells' pass devices
+GMINS = (1e-12, spice.LEAK_GMIN, spice.LEAK_GMIN / 100)   # leakage shown at ngspice's default, ours, 100x below
 
 C_WIRE = 7.0          # fF at each driven pin (see DEFINITIONS: stage 2 then drives about FO3)
 C_OUT = 10.0          # fF after the output pair (the thesis' 10 fF)
@@ -99,17 +100,19 @@ DEFINITIONS = f"""\
   Worst D-to-Q is the larger transparent D-to-Q.
 - **Leakage**: the cell's supply current at a DC operating point (.op) with the clock stopped, each
   state (clock level, D, stored value) first set by a transient and carried into the .op by .nodeset
-  on every node; the mean over all states (8 for a flip-flop, 6 for a latch), times VDD. Both sides
+  on every node; the mean over all states (8 for a flip-flop, 6 for a latch), times VDD; ngspice gmin
+  {spice.LEAK_GMIN:g} S (its default, 1e-12 S across every junction, adds tens of pW to a cell; the
+  table *Leakage against gmin* shows that {spice.LEAK_GMIN:g} S no longer moves the figure). Both sides
   alike; the kit's Liberty leakage is not comparable (its models differ from the SPICE models).
 - **Clock-pin capacitance**: the charge the clock driver delivers into the pin (a 0 V source between
   the wire capacitor and the pin) over a rising edge and drawn out over a falling edge, mean of the
   two, divided by VDD (data activity 0). Data-pin capacitance likewise at data activity 100 %.
 - **Area**: the cell outline, areaid.sc (81/4), ours from our layout, the kit's from its GDS.
-- **Models**: one reduced model file per corner holding the kit's corner entries for nfet_01v8,
-  pfet_01v8 and pfet_01v8_hvt (the nfet file also defines special_nfet_01v8) plus all.spice, used
-  for both sides (checked once against the full sky130.lib.spice: dfxtp_1's energy and timing decks
-  at tt gave the same figures to 6 digits); ngspice single-threaded, gear integration, max step {STEP_TIMING}s (timing) /
-  {STEP_ENERGY}s (energy)."""
+- **Models**: the kit's continuous models (`{spice.models_name()}`, the README's *Device models*), one
+  reduced file per corner holding the section's parameters and FET models (nfet_01v8, pfet_01v8,
+  pfet_01v8_hvt) and its special_nfet_01v8 entries, used for both sides (tests/test_models.py checks
+  every device of it against the full section at every corner); ngspice single-threaded, gear
+  integration, max step {STEP_TIMING}s (timing) / {STEP_ENERGY}s (energy)."""
 
 
 # ------------------------------------------------------------------ models, cells, netlists
@@ -516,8 +519,9 @@ def _states(d: Dut) -> list[tuple[int, int, int]]:
     return [(0, dv, qv) for dv in (0, 1) for qv in (0, 1)] + [(1, dv, dv) for dv in (0, 1)]
 
 
-def leakage(d: Dut, corner, models, work: Path, runner: Runner) -> dict:
-    """Mean DUT supply power (pW) at DC operating points, states set by a transient then .nodeset."""
+def leakage(d: Dut, corner, models, work: Path, runner: Runner, gmins=GMINS) -> dict:
+    """Mean DUT supply power (pW) at DC operating points, states set by a transient then .nodeset;
+    one operating point per gmin (the first of `gmins` that is spice.LEAK_GMIN gives 'mean')."""
     _, temp, vdd = spice.CORNERS[corner]
     states = _states(d)
     tstop = 4.0
@@ -553,18 +557,23 @@ def leakage(d: Dut, corner, models, work: Path, runner: Runner) -> dict:
     for i in range(len(states)):
         op += [f"let lk{i} = -i(vs{i})", f"print lk{i}", f"let vq{i} = v(q{i})", f"print vq{i}"]
     op += ["echo OP_DONE", ".endc", ".end"]
-    deck2 = work / f"{d.name}_{corner}_leak_op.sp"
-    deck2.write_text("\n".join(op) + "\n")
-    vals = runner.run(deck2)
-    per = []
-    for i, (lv, dv, qv) in enumerate(states):
-        if f"lk{i}" not in vals or f"vq{i}" not in vals:
-            raise ToolError(f"ngspice {deck2}: state {i} not measured")
-        if abs(vals[f"vq{i}"] - qv * vdd) > 0.1 * vdd:
-            raise ToolError(f"ngspice {deck2}: state {i} (enable {lv}, D {dv}) lost Q = {qv} at the operating point "
-                            f"(Q = {vals[f'vq{i}']:.3f} V)")
-        per.append(vals[f"lk{i}"] * vdd * 1e12)
-    return {"mean": sum(per) / len(per), "min": min(per), "max": max(per), "states": len(per)}
+    by_gmin = {}
+    for gi, g in enumerate(gmins):
+        deck2 = work / f"{d.name}_{corner}_leak_op{gi}.sp"
+        deck2.write_text("\n".join(op[:len(head)] + [f".option gmin={g:g}"] + op[len(head):]) + "\n")
+        vals = runner.run(deck2)
+        per = []
+        for i, (lv, dv, qv) in enumerate(states):
+            if f"lk{i}" not in vals or f"vq{i}" not in vals:
+                raise ToolError(f"ngspice {deck2}: state {i} not measured")
+            if abs(vals[f"vq{i}"] - qv * vdd) > 0.1 * vdd:
+                raise ToolError(f"ngspice {deck2}: state {i} (enable {lv}, D {dv}) lost Q = {qv} at the operating point "
+                                f"(Q = {vals[f'vq{i}']:.3f} V)")
+            per.append(vals[f"lk{i}"] * vdd * 1e12)
+        by_gmin[g] = {"mean": sum(per) / len(per), "min": min(per), "max": max(per), "states": len(per)}
+    if spice.LEAK_GMIN not in by_gmin:
+        raise ToolError(f"ffbench leakage of {d.name}: gmins {gmins} do not hold spice.LEAK_GMIN")
+    return dict(by_gmin[spice.LEAK_GMIN], by_gmin={f"{g:g}": v["mean"] for g, v in by_gmin.items()})
 
 
 def _last_values(path: Path) -> dict[str, float]:
@@ -711,7 +720,7 @@ H_LATCH = ("| cell | area um^2 | enable pin fF | D pin fF | D-to-Q transparent r
 H_ENERGY = "| cell | " + " | ".join(f"{a} %" for a in ACTIVITIES) + " |"
 H_HEAD = "| figure | es12t_tgff_x1 | sky130_fd_sc_hd__dfxtp_1 | ours / kit |"
 SECTIONS = ("## Headline: es12t_tgff_x1 against sky130_fd_sc_hd__dfxtp_1", "## Definitions", "## The bench's slopes",
-            "## Flip-flops", "## Latches", "## Energy per cycle", "## Notes")
+            "## Flip-flops", "## Latches", "## Energy per cycle", "## Leakage against gmin", "## Notes")
 
 
 def _f(v, nd=1):
@@ -810,7 +819,20 @@ def report_text(res: dict, plot_name: str = "flipflops_energy.png") -> str:
         L.append(f"| output pair, {_short(order[0])} | " + " | ".join(f"{res[c][order[0]]['energy'][a]['out']:.1f}"
                                                                       for a in acts) + " |")
         L.append("")
-    L += [SECTIONS[6], ""] + notes(res, plot_name) + [""]
+    gm = [f"{g:g}" for g in GMINS]
+    L += [SECTIONS[6], "",
+          f"Mean leakage in pW at three values of ngspice's gmin: its default, the bench's ({spice.LEAK_GMIN:g} S) and "
+          f"100x below. The default adds a conductance across every junction; at {spice.LEAK_GMIN:g} S the figure no "
+          "longer moves (last column: the bench's figure against the one 100x below).", "",
+          "| corner | cell | " + " | ".join(f"gmin {g} S" for g in gm) + " | change 100x below |",
+          "|---|---|" + "---|" * (len(gm) + 1)]
+    for c in meta["corners"]:
+        for n in order:
+            bg = res[c][n]["leak"]["by_gmin"]
+            ours_, low = bg[f"{spice.LEAK_GMIN:g}"], bg[gm[-1]]
+            L.append(f"| {c} | {_short(n)} | " + " | ".join(f"{bg[g]:.1f}" for g in gm)
+                     + f" | {(ours_ - low) / low * 100:+.2f} % |")
+    L += ["", SECTIONS[7], ""] + notes(res, plot_name) + [""]
     return "\n".join(L)
 
 
@@ -875,15 +897,27 @@ def plot(res: dict, path: Path):
     corners = meta["corners"]
     fig, axes = plt.subplots(1, len(corners), figsize=(5.2 * len(corners), 4.2), squeeze=False)
     colours = ["tab:blue", "tab:orange", "tab:green", "tab:red"]
+    # every curve stays visible where two coincide (latp / latn, dlxtp / dlxtn): each cell its own
+    # marker, the later of a coinciding pair drawn hollow and larger around the earlier one
+    markers = {"ours": ["o", "^", "v", "P"], "kit": ["s", "D", "X", "*"]}
     for ax, c in zip(axes[0], corners):
+        seen = {"ours": 0, "kit": 0}
+        drawn = []
         for i, n in enumerate(meta["order"]):
             e = res[c][n]["energy"]
             acts = sorted(e)
-            ours = meta["sides"][n] == "ours"
+            side = meta["sides"][n]
+            ours = side == "ours"
             # the table's figures (0.1 fJ): the last digits of a rerun differ, the committed picture must not
-            ax.plot(acts, [round(e[a]["total"], 1) for a in acts], marker="o" if ours else "s",
-                    linestyle="-" if ours else "--", color=colours[(i // 2) % len(colours)],
-                    label=_short(n), markersize=4)
+            ys = [round(e[a]["total"], 1) for a in acts]
+            col = colours[(i // 2) % len(colours)]
+            near = any(all(abs(y - z) <= 0.02 * max(abs(z), 1.0) for y, z in zip(ys, other)) for other in drawn)
+            ax.plot(acts, ys, marker=markers[side][seen[side] % 4], linestyle="-" if ours else "--", color=col,
+                    label=_short(n) + (" (on top of another)" if near else ""),
+                    markersize=9 if near else 5, markerfacecolor="none" if near else col,
+                    linewidth=1.0, zorder=3 if near else 2)
+            seen[side] += 1
+            drawn.append(ys)
         ax.set_title(f"{CORNER_TITLE[c]}")
         ax.set_xlabel("data activity %")
         ax.set_ylabel("energy per cycle fJ (clock + data buffer + cell)")

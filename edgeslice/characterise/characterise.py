@@ -240,12 +240,11 @@ def _ramp(name: str, node: str, slew_ns: float, vdd: float, rising_first: bool =
 
 
 def prep_deck(spec, rcx: Path, models: Path, corner: str, out: Path) -> tuple[Path, dict]:
-    """Calibration of Cmax (each arc at the fastest slew into CAL_LOADS) and leakage for every
-    input state, in one transient."""
+    """Calibration of Cmax: each arc at the fastest slew into CAL_LOADS, in one transient."""
     _, _, vdd = spice.CORNERS[corner]
     ports = _ports(rcx, spec)
     L = _header(spec, rcx, models, corner, "prep")
-    meas, plan = [], {"cal": [], "leak": []}
+    meas, plan = [], {"cal": []}
     tend = T0 + 2 * CAL_WINDOW
     ins = list(spec.inputs)
     arcs = arcs_for(spec) if spec.kind in LOGIC_KINDS else []
@@ -263,18 +262,46 @@ def prep_deck(spec, rcx: Path, models: Path, corner: str, out: Path) -> tuple[Pa
             meas += [f".meas tran tr{k} TRIG v(y{k}) VAL={lo} RISE=1 TARG v(y{k}) VAL={hi} RISE=1",
                      f".meas tran tf{k} TRIG v(y{k}) VAL={hi} FALL=1 TARG v(y{k}) VAL={lo} FALL=1"]
             plan["cal"].append((ai, c, f"tr{k}", f"tf{k}"))
+    L += [f".tran 1p {tend:.6f}n 0 {TMAX}n"] + meas + [".end"]
+    deck = out / f"{spec.name}_{corner}_prep.sp"
+    deck.write_text("\n".join(L) + "\n")
+    return deck, plan
+
+
+def leak_deck(spec, rcx: Path, models: Path, corner: str, out: Path, gmin: float = spice.LEAK_GMIN) -> tuple[Path, list]:
+    """Leakage of a cell without state (logic, tie, decap): one instance per input state on its own
+    supply, a DC operating point at gmin (spice.LEAK_GMIN: small enough that it no longer moves
+    the figure); echoes `LEAK <k> <supply current>`.  Returns (deck, [(when, k)])."""
+    _, _, vdd = spice.CORNERS[corner]
+    ports = _ports(rcx, spec)
+    L = _header(spec, rcx, models, corner, "leakage (DC)") + [f".option gmin={gmin:g}"]
+    ins = list(spec.inputs)
+    plan = []
     for si, bits in enumerate(itertools.product((0, 1), repeat=len(ins))):
         k = f"l{si}"
         st = dict(zip(ins, bits))
         nodes = {p: ("hi" if v else "0") for p, v in st.items()}
         nodes.update({o: f"o{k}_{o}" for o in spec.outputs})
         L += [f"Vd{k} vd{k} 0 {vdd}", _inst(k, spec, ports, nodes)]
-        meas.append(f".meas tran i{k} FIND i(vd{k}) AT={tend - 0.1:.6f}n")
-        plan["leak"].append((when_text(st, ins), f"i{k}"))
-    L += [f".tran 1p {tend:.6f}n 0 {TMAX}n"] + meas + [".end"]
-    deck = out / f"{spec.name}_{corner}_prep.sp"
+        plan.append((when_text(st, ins), k))
+    L += [".control", "op"] + [f'echo "LEAK {k} $&i(vd{k})"' for _, k in plan] + ["echo LEAK_DONE", ".endc", ".end"]
+    deck = out / f"{spec.name}_{corner}_leak.sp"
     deck.write_text("\n".join(L) + "\n")
     return deck, plan
+
+
+def read_leak(deck: Path, plan: list, vdd: float) -> dict:
+    """{when: leakage power nW} of a run leak_deck."""
+    out = deck.with_suffix(".log").read_text()
+    if "LEAK_DONE" not in out:
+        raise ToolError(f"ngspice {deck}: the DC operating point did not finish")
+    got = {m.group(1): float(m.group(2)) for m in re.finditer(r"^LEAK (\w+) (\S+)$", out, re.M)}
+    res = {}
+    for when, k in plan:
+        if k not in got:
+            raise ToolError(f"ngspice {deck}: no leakage result for state {when or '(no inputs)'}")
+        res[when] = -got[k] * vdd * 1e9
+    return res
 
 
 def cmax_fit(v: dict, plan: dict, ai: int, deck: Path, vdd: float) -> float:
@@ -564,8 +591,8 @@ def characterise(names=None, corners=("tt", "ss", "ff"), build: Path = BUILD, jo
             extract(gds[n], n, work / n / "ext")["rcx"], n, rcx_path(build, n)), names)))
     models = {c: spice.model_file(c, work / "models") for c in corners}
     areas = {n: cell_area(n) for n in names}
-    # phase 1: calibration + leakage
-    prep = {}
+    # phase 1: calibration, and the leakage of cells without state (DC operating points)
+    prep, leaks = {}, {}
     for s in specs:
         for c in corners:
             d = work / s.name / c
@@ -580,8 +607,9 @@ def characterise(names=None, corners=("tt", "ss", "ff"), build: Path = BUILD, jo
                 prep[(s.name, c)] = (deck, plan)
             else:
                 prep[(s.name, c)] = prep_deck(s, rcx[s.name], models[c], c, d)
-    say(f"characterise: {len(prep)} calibration/leakage decks")
-    vals = runner.run_all([d for d, _ in prep.values()])
+                leaks[(s.name, c)] = leak_deck(s, rcx[s.name], models[c], c, d)
+    say(f"characterise: {len(prep)} calibration decks, {len(leaks)} leakage decks")
+    vals = runner.run_all([d for d, _ in prep.values()] + [d for d, _ in leaks.values()])
     results = {c: {} for c in corners}
     arc_jobs, fns, plans, leak_jobs = {}, {}, [], {}
     for s in specs:
@@ -597,8 +625,8 @@ def characterise(names=None, corners=("tt", "ss", "ff"), build: Path = BUILD, jo
                                    SIM_OPTIONS)
                 leak_jobs[ld] = (cr, plan)
                 fns[ld] = lambda d: spice.run_deck(d, 900)
-            for when, key in ([] if s.kind in SEQ_KINDS else plan["leak"]):
-                cr.leakage[when] = -_need(v, key, deck) * vdd * 1e9
+            if (s.name, c) in leaks:
+                cr.leakage.update(read_leak(*leaks[(s.name, c)], vdd))
             for o in s.outputs:
                 if s.kind in SEQ_KINDS:
                     cal = {"cal": [(0, cap, f"tr{ci}", f"tf{ci}") for ci, (_, cap, _) in enumerate(plan["cal"])]}
@@ -691,9 +719,9 @@ def characterise(names=None, corners=("tt", "ss", "ff"), build: Path = BUILD, jo
 def header(corner: str) -> str:
     sec, temp, vdd = spice.CORNERS[corner]
     return f"""/*
- * {LIBNAME}__{CORNER_NAMES[corner]}: {LIBNAME} standard cells, sky130A, corner {sec} (models
- * corners/{sec}.spice), {temp} C, VDD = {vdd:.2f} V.  Generated by `make lib` (edgeslice/characterisation.py)
- * from ngspice runs on each cell's Magic-extracted R+C netlist; do not edit.
+ * {LIBNAME}__{CORNER_NAMES[corner]}: {LIBNAME} standard cells, sky130A, corner {sec} (the kit's
+ * continuous models, {spice.models_name()} section {sec}), {temp} C, VDD = {vdd:.2f} V.
+ * Generated by `make lib` (edgeslice/characterise/) from ngspice runs on each cell's Magic-extracted R+C netlist; do not edit.
  *
  * Measurement:
  *   delay          {DELAY_PCT:.0f} % of VDD at the input to {DELAY_PCT:.0f} % at the output.
@@ -711,8 +739,10 @@ def header(corner: str) -> str:
  *   internal power energy (pJ) drawn from VPWR+VPB during the output edge, less the static
  *                  current over the window and less 1/2 C_load VDD^2 (left to switching power), so
  *                  rise + fall = energy of a full cycle - C_load VDD^2.  Fall values can be negative.
- *   leakage        VDD x static current from VPWR+VPB, per input state (`when`); cell_leakage_power
- *                  is the mean over the states.
+ *   leakage        VDD x static current from VPWR+VPB at a DC operating point, per input state
+ *                  (`when`); cell_leakage_power is the mean over the states.  ngspice gmin
+ *                  {spice.LEAK_GMIN:g} S (its default 1e-12 S adds ~2 pA per junction; at this gmin the
+ *                  figure no longer moves).
  * Latches and flip-flops (ff / latch groups, state "IQ"):
  *   clock-to-Q     rising_/falling_edge tables as above (clock slew x load), clock 50 % to Q 50 %, D
  *                  settled long before; a latch's D -> Q while transparent: a combinational arc.
@@ -731,7 +761,8 @@ def header(corner: str) -> str:
  *                  clock): the edge with Q switching less that, less 1/2 C_load VDD^2.  D pin: a D
  *                  edge while opaque (a latch: `when` its enable is off), data slew {SEQ_DATA_SLEW} ns.
  *   capacitance    clock: its ramp with Q unchanged at {SLEWS[CAP_POINT[0]]} ns; D: its ramp at {SEQ_DATA_SLEW} ns.
- *   leakage        per (clock, D, Q) state: set by a clock pulse, then a DC operating point.
+ *   leakage        per (clock, D, Q) state: set by a clock pulse, then a DC operating point
+ *                  (gmin as above).
  */"""
 
 

@@ -974,16 +974,16 @@ def read_prep(deck: Path, trans: list, plan: dict) -> tuple[dict, dict]:
 
 
 def leak_deck(netlist: Path, cell: str, roles: Roles, corner: str, models: Path, plan: dict, states: dict,
-              out: Path, options: str) -> Path:
+              out: Path, options: str, gmin: float = spice.LEAK_GMIN) -> Path:
     """DC operating point of every leakage state (one instance per state, sources at the state's
     levels) from the node voltages its prep transient ended with (.nodeset), so each storage loop
     stays in its state; echoes `LEAK <k> <supply current> <Q>`.  (A transient's supply current
     200 ns after the state is set still holds the slow charging of stacked nodes: up to 45 % above
-    this DC value on es12t_tgff_x1.)"""
+    this DC value on es12t_tgff_x1.)  gmin: spice.LEAK_GMIN, small enough not to move the figure."""
     _, temp, vdd = spice.CORNERS[corner]
     ports = spice.subckt_ports(netlist, cell)
     L = [f"* {cell} leakage per state at {corner} (DC)", f'.include "{models.resolve()}"',
-         f'.include "{netlist.resolve()}"', f".temp {temp}", options]
+         f'.include "{netlist.resolve()}"', f".temp {temp}", options, f".option gmin={gmin:g}"]
     for si, (when, k, st, _) in enumerate(plan["leak"]):
         conn = {"VPWR": f"vd{k}", "VPB": f"vd{k}", "VGND": "0", "VNB": "0",
                 roles.clock: f"ck{k}", roles.d: f"dt{k}", roles.q: f"q{k}"}

@@ -18,6 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 RULES_FILE = Path(os.environ.get("EDGESLICE_RULES", ROOT / "rules" / "sky130.yaml"))
 LAYERS_FILE = ROOT / "rules" / "layers.yaml"
 FIELDS = ("rule", "kit", "value", "check", "why")
+# Groups that are not layout numbers: the simulation models (models.spice: the kit folder and
+# library every ngspice run loads, with the reason for the choice).
+MODEL_FIELDS = ("folder", "lib", "src", "why")
 
 
 class RuleError(ValueError):
@@ -50,6 +53,9 @@ def validate(data: dict, path: Path) -> dict:
     for group, entries in data.items():
         if not isinstance(entries, dict):
             raise RuleError(f"{path}: group '{group}' is not a mapping")
+        if group == "models":
+            _validate_models(entries, path)
+            continue
         for name, e in entries.items():
             key = f"{group}.{name}"
             if not isinstance(e, dict):
@@ -78,14 +84,30 @@ def validate(data: dict, path: Path) -> dict:
     return data
 
 
+def _validate_models(entries: dict, path: Path):
+    if "spice" not in entries:
+        raise RuleError(f"{path}: models.spice is missing (the SPICE models every simulation loads)")
+    for name, e in entries.items():
+        if not isinstance(e, dict):
+            raise RuleError(f"{path}: models.{name}: entry is not a mapping")
+        missing = [f for f in MODEL_FIELDS if not isinstance(e.get(f), str) or not e[f].strip()]
+        if missing:
+            raise RuleError(f"{path}: models.{name}: missing {', '.join(missing)}")
+        if Path(e["folder"]).is_absolute() or ".." in Path(e["folder"]).parts:
+            raise RuleError(f"{path}: models.{name}: folder {e['folder']!r} must be relative to the PDK (sky130A/)")
+
+
 def load(path: Path | str = RULES_FILE) -> SimpleNamespace:
     """Rules as attributes: R.poly.width -> 0.15.  R.entry('poly.width') gives the full entry."""
     path = Path(path)
     data = validate(_read_yaml(path), path)
     ns = SimpleNamespace()
     for group, entries in data.items():
+        if group == "models":
+            ns.models = {n: dict(e) for n, e in entries.items()}
+            continue
         setattr(ns, group, SimpleNamespace(**{n: float(e["value"]) for n, e in entries.items()}))
-    ns.entries = {f"{g}.{n}": e for g, es in data.items() for n, e in es.items()}
+    ns.entries = {f"{g}.{n}": e for g, es in data.items() if g != "models" for n, e in es.items()}
     ns.path = path
     return ns
 

@@ -1,42 +1,102 @@
 """ngspice: corner model files, benches on extracted netlists, and reading .meas results."""
 from __future__ import annotations
 
+import functools
 import re
 from pathlib import Path
 
 from .. import tools
 from ..corners import CORNERS
+from ..layout import rules as _rules
 from ..tools import ToolError
 
 DEVICES = ("nfet_01v8", "pfet_01v8")   # the only devices our cells use
 SPICEINIT = "* written by edgeslice: single-threaded ngspice\nset num_threads=1\n"
+# Leakage runs (Liberty, ffbench): ngspice's default gmin (1e-12 S across every junction) adds about
+# 2 pA per reverse-biased junction, tens of pW per cell; at LEAK_GMIN the figure no longer moves
+# (tests/test_liberty.py::test_leakage_does_not_depend_on_gmin: 100x smaller changes it < 0.1 %).
+LEAK_GMIN = 1e-15
+LEAK_OPTIONS = f".option gmin={LEAK_GMIN:g}"
+
+
+def models_name() -> str:
+    """The model library as the rule table names it, relative to the PDK (for reports)."""
+    m = _rules.load().models["spice"]
+    return f"{m['folder']}/{m['lib']}"
+
+
+@functools.lru_cache(maxsize=None)
+def models_source() -> tuple[Path, Path]:
+    """(folder, .lib file) of the kit's SPICE models named by the rule table (models.spice)."""
+    m = _rules.load().models["spice"]
+    folder = tools.pdk() / m["folder"]
+    lib = folder / m["lib"]
+    if not lib.is_file():
+        raise ToolError(f"model library {lib} not found (rules/sky130.yaml models.spice)")
+    return folder, lib
+
+
+def lib_section(lib: Path, section: str) -> list[str]:
+    """The lines between `.lib <section>` and `.endl <section>` of a model library."""
+    out, inside = [], False
+    for ln in lib.read_text().splitlines():
+        s = ln.strip()
+        low = s.lower()
+        if re.match(rf"^\.lib\s+{re.escape(section)}\s*$", low):
+            inside = True
+            continue
+        if inside and re.match(rf"^\.endl\b", low):
+            return out
+        if inside and s and not s.startswith("*"):
+            out.append(s)
+    raise ToolError(f"{lib}: no section .lib {section} ... .endl")
 
 
 def model_file(corner: str, outdir: Path, devices: tuple[str, ...] = DEVICES, name: str = "models") -> Path:
-    """A reduced model file holding only the .include lines of corners/<corner>.spice for `devices`
-    plus all.spice: the same model cards the full .lib loads, parsed in well under a second instead
-    of about 13 s.  Written to <outdir>/<name>_<corner>.spice, and only rewritten when it changes."""
+    """A reduced model file for one corner: the .param lines of the kit's `.lib <corner>` section
+    (libs.tech/combined/sky130.lib.spice: the continuous models), its FET parameter, global and
+    FET model files (continuous/: every standard FET, continuous in W and L), and, for a device
+    the continuous set does not hold (the kit cells' special_nfet_01v8), the entries of the
+    section's corners/<corner>.spice naming it.  The same model cards as the full section, parsed
+    in about 0.1 s instead of 7 s (tests/test_liberty.py checks the figures are equal).  Written
+    to <outdir>/<name>_<corner>.spice, and only rewritten when it changes."""
     section = CORNERS[corner][0]
-    ng = tools.pdk() / "libs.tech" / "ngspice"
-    src = ng / "corners" / f"{section}.spice"
-    if not src.exists():
-        raise ToolError(f"model corner file {src} not found")
-    pat = re.compile(r'^\.include\s+"([^"]+)"', re.I)
-    lines = [f"* reduced sky130 models ({', '.join(devices)}), corner {section}, from {src.name}",
-             ".param mc_mm_switch=0 mc_pr_switch=0"]
-    found = set()
-    for ln in src.read_text().splitlines():
-        m = pat.match(ln.strip())
+    folder, lib = models_source()
+    body = lib_section(lib, section)
+    inc = re.compile(r'^\.include\s+"?([^"\s]+)"?', re.I)
+    keep_cont = ("parameters_fet_", "parameters_res_", "parameters_cap_", "models_global.spice", "models_fet.spice")
+    lines = [f"* reduced sky130 models ({', '.join(devices)}), corner {section}, from {lib} .lib {section}"]
+    incs, corner_file = [], None
+    for ln in body:
+        m = inc.match(ln)
         if not m:
+            if ln.lower().startswith(".param"):
+                lines.append(ln)
             continue
-        base = Path(m.group(1)).name
-        dev = next((d for d in devices if base.startswith(f"sky130_fd_pr__{d}__")), None)
-        if base == "all.spice" or dev:
-            lines.append(f'.include "{(src.parent / m.group(1)).resolve()}"')
-            found.add(dev or "all")
-    missing = [d for d in (*devices, "all") if d not in found]
-    if missing:
-        raise ToolError(f"{src}: no .include for {', '.join(missing)}")
+        p = (lib.parent / m.group(1)).resolve()
+        if p.parent.name == "continuous" and p.name.startswith(keep_cont):
+            incs.append(p)
+        elif p.parent.name == "corners" and p.name == f"{section}.spice":
+            corner_file = p
+    fet = next((p for p in incs if p.name == "models_fet.spice"), None)
+    if fet is None or not any(p.name == "models_global.spice" for p in incs):
+        raise ToolError(f"{lib} .lib {section}: no continuous/models_global.spice or models_fet.spice")
+    defined = set(re.findall(r"^\.subckt\s+sky130_fd_pr__(\S+)", fet.read_text(), re.M | re.I))
+    extra = []
+    for d in devices:
+        if d in defined:
+            continue
+        hits = []
+        if corner_file is not None:
+            for ln in corner_file.read_text().splitlines():
+                m = inc.match(ln.strip())
+                if m and Path(m.group(1)).name.startswith(f"sky130_fd_pr__{d}__"):
+                    hits.append((corner_file.parent / m.group(1)).resolve())
+        if not hits:
+            raise ToolError(f"{lib} .lib {section}: no model for {d} (neither in {fet.name} nor in "
+                            f"{corner_file.name if corner_file else 'a corners file'})")
+        extra += hits
+    lines += [f'.include "{p}"' for p in incs + extra]
     outdir.mkdir(parents=True, exist_ok=True)
     p = outdir / f"{name}_{corner}.spice"
     text = "\n".join(lines) + "\n"
