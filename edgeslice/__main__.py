@@ -69,9 +69,13 @@ def main(argv=None) -> int:
             from .characterise import characterise as ch
             from .paths import LIBDIR, REPORTS, lib_path
             out = a.out or LIBDIR
+            from .verify import libcheck
             res, _ = ch.characterise(jobs=a.jobs)
             for p in ch.write_libs(res, out):
                 print(_rel(p))
+            bad = {n: r for n, r in libcheck.check_all(libs={c: lib_path(c, out) for c in res}).items() if not r.ok}
+            if bad:
+                raise ToolError("Liberty functions against the Specs: " + "; ".join(r.problems[0] for r in bad.values()))
             print(_rel(kitcompare.write(a.report or REPORTS / "vs_kit.md", {c: lib_path(c, out) for c in res})))
         elif a.cmd == "place":
             from .flow import place
@@ -103,8 +107,7 @@ def main(argv=None) -> int:
                 report.png(n)
             p = report.write(res)
             print(p.read_text())
-            ok = all(r["pass"] for r in res["cells"].values()) and \
-                res["array"]["magic_drc"]["count"] == 0 and res["array"]["klayout_drc"]["count"] == 0
+            ok = all(r["pass"] for r in res["cells"].values()) and loop.array_clean(res["array"])
             if not ok:
                 print("edgeslice: some checks FAILED (see the table above and build/results/*.json)", file=sys.stderr)
                 return 1

@@ -37,6 +37,15 @@ DAMAGES = {   # damage -> the test that must catch it
     "D and clock swapped on a latch (LVS + simulation)": "test_seqcells.py::test_d_and_clock_swapped_on_a_latch_is_caught",
     "flip-flop master-slave node cut (LVS + simulation)": "test_seqcells.py::test_master_to_slave_cut_is_caught",
     "wrong Verilog model (Icarus testbench)": "test_hdl_views.py::test_testbench_catches_a_wrong_model",
+    "poly contact without npc (our npc deck; kit decks blind)": "test_checks.py::test_poly_contact_without_npc_is_caught_only_by_our_deck",
+    "npc enclosure short by 20 nm (npc deck)": "test_checks.py::test_npc_enclosure_short_by_20nm_is_caught",
+    "npc width / spacing below npc.1 / npc.2 (npc deck)": "test_checks.py::test_npc_width_and_spacing_are_caught",
+    "npc missing in the abutment array (npc deck)": "test_checks.py::test_npc_missing_in_the_array_is_caught",
+    "npc missing in the routed block (npc deck)": "test_block.py::test_damaged_block_without_npc_is_caught",
+    "tie gate strapped to a rail (gate-on-rail check)": "test_checks.py::test_gate_on_a_rail_is_caught",
+    "hand-edited Liberty function (Liberty vs Spec)": "test_checks.py::test_a_hand_edited_liberty_function_is_caught",
+    "wrong LEF pin DIRECTION / USE (LEF vs CDL + Verilog)": "test_checks.py::test_a_wrong_lef_pin_is_caught",
+    "Verilog port disagreeing with the CDL (LEF vs CDL + Verilog)": "test_checks.py::test_cdl_and_verilog_disagreeing_is_caught",
 }
 # library-wide checks -> the tests that make them (all parametrisations must pass)
 LIBRARY_CHECKS = {
@@ -52,12 +61,18 @@ LIBRARY_CHECKS = {
     "committed datasheets equal regenerated": "test_datasheets.py::test_datasheet_committed_equals_regenerated",
     "block: every cell used": "test_block.py::test_every_cell_used_and_no_other",
     "block: Magic + KLayout DRC zero": "test_block.py::test_drc_clean",
+    "block: npc deck zero": "test_block.py::test_npc_clean",
+    "device models: reduced file = full combined section": "test_models.py::test_reduced_file_equals_the_full_section",
+    "leakage: ss 100 C above tt 25 C, every cell": "test_liberty.py::test_leakage_rises_with_temperature",
+    "leakage: gmin no longer moves it": "test_liberty.py::test_leakage_does_not_depend_on_gmin",
     "block: LVS match": "test_block.py::test_lvs_match",
     "block: setup and hold met at tt and ss": "test_block.py::test_timing",
     "block: gate-level simulation": "test_block.py::test_simulation",
 }
 # per-cell checks that are parametrised by cell name (column -> test)
 CELL_TESTS = {
+    "Lib fn": "test_checks.py::test_liberty_functions_equal_the_spec",
+    "LEF pins": "test_checks.py::test_lef_pins_agree_with_cdl_and_verilog",
     "Lib resim": "test_liberty.py::test_offgrid_resimulation_matches_interpolation",
     "model=SPICE": "test_seq_model_vs_spice.py::test_icarus_equals_ngspice_bit_for_bit",
 }
@@ -91,20 +106,23 @@ def pytest_terminal_summary(terminalreporter):
 
     tr.section("edgeslice scoreboard")
     if _LOOP:
-        cols = ("Magic DRC", "KLayout DRC", "LVS", "sim tt", "sim ss", "XOR") + tuple(CELL_TESTS)
+        cols = ("Magic DRC", "KLayout DRC", "npc DRC", "LVS", "gate/rail", "sim tt", "sim ss", "XOR") + tuple(CELL_TESTS)
         tr.write_line(f"{'cell':18s} " + " ".join(f"{c:>11s}" for c in cols))
         for name, r in _LOOP["cells"].items():
             vals = [
                 "0" if r.get("magic_drc") and r["magic_drc"]["count"] == 0 else "FAIL",
                 "0" if r.get("klayout_drc") and r["klayout_drc"]["count"] == 0 else "FAIL",
+                "0" if r.get("npc_drc") and r["npc_drc"]["count"] == 0 else "FAIL",
                 "match" if r.get("lvs") and r["lvs"]["match"] else "FAIL",
+                "ok" if r.get("rails") and r["rails"]["ok"] else "FAIL",
                 "ok" if (r["sim"].get("tt") or {}).get("ok") else "FAIL",
                 "ok" if (r["sim"].get("ss") or {}).get("ok") else "FAIL",
                 f"{r['xor']['area_frac'] * 100:.0f}%" if r.get("xor") else "FAIL"]
             vals += [verdict(t, name) for t in CELL_TESTS.values()]
             tr.write_line(f"{name:18s} " + " ".join(f"{v:>11s}" for v in vals))
         a = _LOOP["array"]
-        tr.write_line(f"{'es12t_array':18s} {a['magic_drc']['count']:>11d} {a['klayout_drc']['count']:>11d}")
+        tr.write_line(f"{'es12t_array':18s} {a['magic_drc']['count']:>11d} {a['klayout_drc']['count']:>11d} "
+                      f"{a['npc_drc']['count']:>11d}")
     for what, test in LIBRARY_CHECKS.items():
         v = verdict(test)
         tr.write_line(f"library: {what:54s} {v if v != '-' else 'not run'}")

@@ -312,6 +312,53 @@ def test_reduced_models_equal_the_full_kit_lib(char, tmp_path):
         assert got["reduced"][q] == pytest.approx(v, rel=1e-4, abs=1e-9), q
 
 
+# ------------------------------------------------------------------ leakage
+def test_leakage_rises_with_temperature():
+    """The committed Liberty: every cell's leakage at ss 100 C is above tt 25 C, as the cell mean
+    and in every state (the micro-binned models had es12t_inv_x1 leak less when hot)."""
+    tt, ss = (ch.lib_path(c).read_text() for c in ("tt", "ss"))
+    names = [n for n, s in cells.CELLS.items() if s.kind in ch.LIB_KINDS]
+    assert names
+    for n in names:
+        a, b = L.read_cell(ch.lib_path("tt"), n, tt), L.read_cell(ch.lib_path("ss"), n, ss)
+        assert float(b.attrs["cell_leakage_power"]) > float(a.attrs["cell_leakage_power"]) > 0, n
+        st = {g.attrs.get("when", ""): float(g.attrs["value"]) for g in a.sub("leakage_power")}
+        hot = {g.attrs.get("when", ""): float(g.attrs["value"]) for g in b.sub("leakage_power")}
+        assert st.keys() == hot.keys() and st, n
+        for w in st:
+            assert hot[w] > st[w], (n, w, st[w], hot[w])
+
+
+@pytest.mark.parametrize("corner", ("tt", "ss"))
+def test_leakage_does_not_depend_on_gmin(char, corner, tmp_path):
+    """The leakage decks of the characterisation (gmin spice.LEAK_GMIN) re-run with gmin 100x
+    smaller: every cell, every state within 0.5 % (or 1 fW): gmin no longer moves the figure."""
+    from concurrent.futures import ThreadPoolExecutor
+    names = [n for n, s in cells.CELLS.items() if s.kind in ch.LIB_KINDS]
+    opt = f".option gmin={spice.LEAK_GMIN:g}"
+    jobs = {}
+    for n in names:
+        deck = char["build"] / "char" / n / corner / f"{n}_{corner}_leak.sp"
+        text = deck.read_text()
+        assert text.count(opt) == 1, (deck, "leakage deck without the leakage gmin")
+        low = tmp_path / deck.name
+        low.write_text(text.replace(opt, f".option gmin={spice.LEAK_GMIN / 100:g}"))
+        jobs[n] = (deck, low)
+
+    def run(d):
+        spice.run_deck(d, 900)
+        return {m.group(1): float(m.group(2)) for m in re.finditer(r"^LEAK (\w+) (\S+)", d.with_suffix(".log").read_text(), re.M)}
+
+    with ThreadPoolExecutor(tools.cores()) as ex:
+        lows = dict(zip(jobs, ex.map(lambda n: run(jobs[n][1]), jobs)))
+    vdd = spice.CORNERS[corner][2]
+    for n, (deck, _) in jobs.items():
+        ref = {m.group(1): float(m.group(2)) for m in re.finditer(r"^LEAK (\w+) (\S+)", deck.with_suffix(".log").read_text(), re.M)}
+        assert ref and ref.keys() == lows[n].keys(), n
+        for k, i in ref.items():
+            assert lows[n][k] == pytest.approx(i, rel=5e-3, abs=1e-15 / vdd), (n, k, i, lows[n][k])
+
+
 # ------------------------------------------------------------------ units without simulation
 def test_arcs_from_functions():
     from edgeslice.cells import Spec

@@ -64,3 +64,24 @@ def klayout_drc(gds: Path, top: str, workdir: Path, threads: int = 2) -> DrcResu
     rules = parse_lyrdb(report)
     return DrcResult(sum(rules.values()), rules, "")
 
+
+
+def npc_drc(gds: Path, top: str, workdir: Path) -> DrcResult:
+    """Our own KLayout deck (npc.drc beside this file): every poly licon enclosed by npc by
+    licon.npc_enc, npc width npc.1 and spacing npc.2, values from the rule table.  The kit's decks
+    do not check this on our GDS (Magic regenerates npc, sky130A_mr.drc checks it only in areaid.ce)."""
+    from ..layout import rules
+    R = rules.load()
+    workdir.mkdir(parents=True, exist_ok=True)
+    report = (workdir / f"{top}.npc.lyrdb").resolve()
+    if report.exists():
+        report.unlink()
+    r = tools.run(["klayout", "-b", "-r", str(HERE / "npc.drc"), "-rd", f"input={gds.resolve()}",
+                   "-rd", f"top_cell={top}", "-rd", f"report={report}", "-rd", f"npc_enc={R.licon.npc_enc}",
+                   "-rd", f"npc_width={R.npc.width}", "-rd", f"npc_space={R.npc.space}"],
+                  cwd=workdir, what=f"KLayout npc DRC of {top}")
+    (workdir / f"{top}.npc_drc.log").write_text(r.stdout + r.stderr)
+    if not report.exists():
+        raise ToolError(f"KLayout npc DRC of {top} ({gds}) wrote no report: {(r.stdout + r.stderr)[-400:]}")
+    rules_ = parse_lyrdb(report)
+    return DrcResult(sum(rules_.values()), rules_, "")

@@ -1,9 +1,12 @@
 """The verification loop per cell, run in parallel over the library, with results as JSON.
 
-For each cell:  Magic DRC (full) and KLayout DRC of the cell between two taps; Magic extraction;
-netgen LVS against schematics/<cell>.cdl; ngspice function (logic) or supply DC (no logic) on the
-extracted R+C netlist at tt and ss; XOR against every sky130_fd_sc_hd cell.  Once for the library:
-both DRCs of the abutment array.  The tap cell's LVS is that of a tap | inv_x1 | tap row, which
+For each cell:  Magic DRC (full), KLayout DRC (sky130A_mr.drc) and our npc deck (npc.drc) of the
+cell between two taps; Magic extraction; netgen LVS against schematics/<cell>.cdl; no transistor
+gate on a supply net in the extracted netlist (rails.py); ngspice function (logic) or supply DC (no
+logic) on the extracted R+C netlist at tt and ss; XOR against every sky130_fd_sc_hd cell; the
+committed Liberty's functions against the Spec at every corner (libcheck.py); the committed LEF's
+pin DIRECTION / USE against the CDL and the Verilog model (pins.py).  Once for the library: the
+three DRC decks on the abutment array.  The tap cell's LVS is that of a tap | inv_x1 | tap row, which
 proves its ties (VPB to VPWR, VNB to VGND): the cell alone has no devices for netgen to compare.
 """
 from __future__ import annotations
@@ -20,7 +23,7 @@ from ..cells import library
 from ..paths import BUILD, SCHEM
 from ..spice.extract import extract
 from ..tools import ToolError
-from . import drc, lvs, simulate, xor
+from . import drc, libcheck, lvs, pins, rails, simulate, xor
 XOR_MIN_FRAC = 0.25     # our cell must differ from its closest kit cell by >= 25 % of its drawn area
 XOR_MIN_SHAPES = 3      # ... spread over several merged shapes, not one edited shape (a 1-site
                         # filler is rails and mcons only: 6 shapes against the kit's fill_1)
@@ -56,7 +59,8 @@ def verify_cell(name: str, build: Path = BUILD, corners=SIM_CORNERS) -> dict:
 
     step("magic_drc", lambda: asdict(drc.magic_drc(ctx, f"{name}__ctx", work / "drc")))
     step("klayout_drc", lambda: asdict(drc.klayout_drc(ctx, f"{name}__ctx", work / "drc")))
-    for k in ("magic_drc", "klayout_drc"):
+    step("npc_drc", lambda: asdict(drc.npc_drc(ctx, f"{name}__ctx", work / "drc")))
+    for k in ("magic_drc", "klayout_drc", "npc_drc"):
         if res.get(k):
             res[k].pop("log", None)
     ext = {}
@@ -79,6 +83,10 @@ def verify_cell(name: str, build: Path = BUILD, corners=SIM_CORNERS) -> dict:
             r = lvs.lvs(ext["lvs"], SCHEM / f"{name}.cdl", name, work / "lvs")
             return {"match": r.match, "why": r.why}
         step("lvs", lv)
+    if ext:
+        step("rails", lambda: asdict(rails.gates_on_rails(ext["lvs"], name)))
+    step("liberty_fn", lambda: asdict(libcheck.check_cell(name)))
+    step("lef_pins", lambda: asdict(pins.check_cell(name)))
     res["sim"] = {}
     for c in corners:
         if not ext:
@@ -108,7 +116,11 @@ def verify_cell(name: str, build: Path = BUILD, corners=SIM_CORNERS) -> dict:
 
 def passed(r: dict) -> bool:
     try:
+        # a cell not in the committed Liberty yet (`make lib` writes it) is not a failure here; the
+        # final verdict (report.summary, after `make lib`) re-checks every cell's Liberty and needs it
         return (not r["errors"] and r["magic_drc"]["count"] == 0 and r["klayout_drc"]["count"] == 0
+                and r["npc_drc"]["count"] == 0 and r["rails"]["ok"] and r["lef_pins"]["ok"]
+                and (r["liberty_fn"]["ok"] or r["liberty_fn"]["missing"])
                 and r["lvs"]["match"] and all(s and s["ok"] for s in r["sim"].values())
                 and len(r["sim"]) == len(SIM_CORNERS)
                 and r["xor"]["area_frac"] >= XOR_MIN_FRAC and r["xor"]["shapes"] >= XOR_MIN_SHAPES)
@@ -121,8 +133,13 @@ def verify_array(build: Path = BUILD) -> dict:
     work = build / "work" / "_array"
     m = drc.magic_drc(gds, "es12t_array", work)
     k = drc.klayout_drc(gds, "es12t_array", work)
+    n = drc.npc_drc(gds, "es12t_array", work)
     return {"cell": "es12t_array", "magic_drc": {"count": m.count, "rules": m.rules},
-            "klayout_drc": {"count": k.count, "rules": k.rules}}
+            "klayout_drc": {"count": k.count, "rules": k.rules}, "npc_drc": {"count": n.count, "rules": n.rules}}
+
+
+def array_clean(a: dict) -> bool:
+    return a["magic_drc"]["count"] == 0 and a["klayout_drc"]["count"] == 0 and a.get("npc_drc", {}).get("count") == 0
 
 
 def verify_all(names: list[str] | None = None, build: Path = BUILD, jobs: int | None = None) -> dict:

@@ -266,3 +266,82 @@ def pin_power_tables(cell: LGroup, pin: str) -> dict[str, Table]:
             if "related_pin" not in ip.attrs:
                 return {g.kind: get_table(g) for g in ip.groups if g.kind in ("rise_power", "fall_power")}
     return {}
+
+
+# ------------------------------------------------------------------ Boolean functions
+_BTOK = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[!'&*|+^()])")
+
+
+def eval_function(expr: str, values: dict[str, int]) -> int:
+    """Value (0/1) of a Liberty Boolean expression (function, next_state, clocked_on, enable,
+    data_in) for the given variable values.  Operators as the Liberty reference: ! and postfix '
+    (not), & or * or a blank between operands (and), ^ (xor), | or + (or), in that order of
+    binding; parentheses; constants 0 / 1.  Raises ValueError on anything else, or a variable
+    that is not in `values`."""
+    toks, pos = [], 0
+    s = expr.strip()
+    while pos < len(s):
+        m = _BTOK.match(s, pos)
+        if not m or not m.group(1):
+            raise ValueError(f"cannot parse Liberty expression '{expr}' at '{s[pos:]}'")
+        toks.append(m.group(1))
+        pos = m.end()
+    i = 0
+
+    def peek():
+        return toks[i] if i < len(toks) else None
+
+    def take():
+        nonlocal i
+        if i >= len(toks):
+            raise ValueError(f"Liberty expression '{expr}' ends early")
+        i += 1
+        return toks[i - 1]
+
+    def atom():
+        t = take()
+        if t == "!":
+            v = 1 - atom()
+        elif t == "(":
+            v = orx()
+            if take() != ")":
+                raise ValueError(f"unbalanced parentheses in '{expr}'")
+        elif t in ("0", "1"):
+            v = int(t)
+        elif re.match(r"[A-Za-z_]", t):
+            if t not in values:
+                raise ValueError(f"'{expr}' uses {t}, which is not a pin or state of the cell")
+            v = int(values[t]) & 1
+        else:
+            raise ValueError(f"unexpected '{t}' in Liberty expression '{expr}'")
+        while peek() == "'":
+            take()
+            v = 1 - v
+        return v
+
+    def andx():
+        v = atom()
+        while peek() is not None and (peek() in ("&", "*", "!", "(", "0", "1") or re.match(r"[A-Za-z_]", peek())):
+            if peek() in ("&", "*"):
+                take()
+            v &= atom()
+        return v
+
+    def xorx():
+        v = andx()
+        while peek() == "^":
+            take()
+            v ^= andx()
+        return v
+
+    def orx():
+        v = xorx()
+        while peek() in ("|", "+"):
+            take()
+            v |= xorx()
+        return v
+
+    v = orx()
+    if i != len(toks):
+        raise ValueError(f"trailing '{' '.join(toks[i:])}' in Liberty expression '{expr}'")
+    return v
