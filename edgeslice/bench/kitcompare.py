@@ -49,40 +49,9 @@ def figures(cell: L.LGroup, slew: float = SLEW, load: float = LOAD) -> dict:
 
 
 def seq_figures(cell: L.LGroup, slew: float = SLEW, load: float = LOAD) -> dict:
-    """Clock-to-Q, setup, hold (clock and data slew `slew`), minimum pulse width, pin capacitances,
-    clock pin energy, leakage and area of a latch or flip-flop, from its Liberty cell."""
-    st = cell.sub("ff") or cell.sub("latch")
-    if not st:
-        raise tools.ToolError(f"cell {cell.args[0]}: neither an ff nor a latch group")
-    g = st[0]
-    if g.kind == "ff":
-        clk = g.attrs["clocked_on"]
-    else:
-        clk = g.attrs["enable"]
-    clk = clk.lstrip("!")
-    d = g.attrs.get("next_state", g.attrs.get("data_in"))
-    q = next(p.args[0] for p in cell.sub("pin") if p.attrs.get("direction") == "output")
-    f = {}
-    for tt in ("rising_edge", "falling_edge"):
-        t = L.timing_group_tables(cell, q, clk, tt)
-        if t:
-            f["cq_rise"], f["cq_fall"] = t["cell_rise"].lookup(slew, load), t["cell_fall"].lookup(slew, load)
-    for w in ("setup", "hold"):
-        for e in ("rising", "falling"):
-            t = L.timing_group_tables(cell, d, clk, f"{w}_{e}")
-            if t:
-                f[f"{w}_rise"] = t["rise_constraint"].lookup(slew, slew)
-                f[f"{w}_fall"] = t["fall_constraint"].lookup(slew, slew)
-    t = L.timing_group_tables(cell, clk, clk, "min_pulse_width")
-    f["mpw"] = max(v.lookup(slew, 0.0) for v in t.values()) if t else float("nan")
-    pins = {p.args[0]: p for p in cell.sub("pin")}
-    f["cap_clk"] = float(pins[clk].attrs["capacitance"])
-    f["cap_d"] = float(pins[d].attrs["capacitance"])
-    pw = L.pin_power_tables(cell, clk)
-    f["e_clk"] = (pw["rise_power"].lookup(slew, 0.0) + pw["fall_power"].lookup(slew, 0.0)) / 2 if pw else float("nan")
-    f["leak"] = float(cell.attrs["cell_leakage_power"])
-    f["area"] = float(cell.attrs["area"])
-    return f
+    """Clock-to-Q, setup, hold, minimum pulse width, pin capacitances, clock pin energy, leakage and
+    area of a latch or flip-flop from its Liberty cell (views.liberty.seq_figures)."""
+    return L.seq_figures(cell, slew, load)
 
 
 def seq_rows(otext: str, ktext: str, ours: Path, kit: Path) -> tuple[list, list]:

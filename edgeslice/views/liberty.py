@@ -345,3 +345,53 @@ def eval_function(expr: str, values: dict[str, int]) -> int:
     if i != len(toks):
         raise ValueError(f"trailing '{' '.join(toks[i:])}' in Liberty expression '{expr}'")
     return v
+
+
+# ------------------------------------------------------------------ sequential figures
+def seq_figures(cell: LGroup, slew: float, load: float) -> dict:
+    """From a latch's or flip-flop's Liberty cell, at clock / data slew `slew` (ns) and Q load
+    `load` (pF): clock-to-Q rise / fall (ns), setup and hold for rising / falling data (ns),
+    minimum pulse width (ns; mpw the larger, mpw_high / mpw_low each where given), clock and D
+    pin capacitance (pF), clock pin internal energy per edge (e_clk, mean of rise and fall) and
+    per cycle (e_clk_cycle, rise + fall, pJ), D pin internal energy per edge (e_d), Q's internal
+    energy over the clock edge's when Q switches (e_q, mean of rise and fall), leakage (nW), area,
+    and the pin names (clock, d, q)."""
+    st = cell.sub("ff") or cell.sub("latch")
+    if not st:
+        raise ToolError(f"cell {cell.args[0]}: neither an ff nor a latch group")
+    g = st[0]
+    clk = (g.attrs["clocked_on"] if g.kind == "ff" else g.attrs["enable"]).lstrip("!")
+    d = g.attrs.get("next_state", g.attrs.get("data_in"))
+    q = next(p.args[0] for p in cell.sub("pin") if p.attrs.get("direction") == "output")
+    nan = float("nan")
+    f = {"clock": clk, "d": d, "q": q, "type": g.kind}
+    for tt in ("rising_edge", "falling_edge"):
+        t = timing_group_tables(cell, q, clk, tt)
+        if t:
+            f["cq_rise"], f["cq_fall"] = t["cell_rise"].lookup(slew, load), t["cell_fall"].lookup(slew, load)
+    for w in ("setup", "hold"):
+        for e in ("rising", "falling"):
+            t = timing_group_tables(cell, d, clk, f"{w}_{e}")
+            if t:
+                f[f"{w}_rise"] = t["rise_constraint"].lookup(slew, slew)
+                f[f"{w}_fall"] = t["fall_constraint"].lookup(slew, slew)
+    t = timing_group_tables(cell, clk, clk, "min_pulse_width")
+    f["mpw_high"] = t["rise_constraint"].lookup(slew, 0.0) if "rise_constraint" in t else nan
+    f["mpw_low"] = t["fall_constraint"].lookup(slew, 0.0) if "fall_constraint" in t else nan
+    f["mpw"] = max(v.lookup(slew, 0.0) for v in t.values()) if t else nan
+    pins = {p.args[0]: p for p in cell.sub("pin")}
+    f["cap_clk"] = float(pins[clk].attrs["capacitance"])
+    f["cap_d"] = float(pins[d].attrs["capacitance"])
+    pw = pin_power_tables(cell, clk)
+    if pw:
+        r, fa = pw["rise_power"].lookup(slew, 0.0), pw["fall_power"].lookup(slew, 0.0)
+        f["e_clk"], f["e_clk_cycle"] = (r + fa) / 2, r + fa
+    else:
+        f["e_clk"] = f["e_clk_cycle"] = nan
+    pd = pin_power_tables(cell, d)
+    f["e_d"] = (pd["rise_power"].lookup(slew, 0.0) + pd["fall_power"].lookup(slew, 0.0)) / 2 if pd else nan
+    pq = power_tables(cell, q, clk)
+    f["e_q"] = (pq["rise_power"].lookup(slew, load) + pq["fall_power"].lookup(slew, load)) / 2 if pq else nan
+    f["leak"] = float(cell.attrs["cell_leakage_power"])
+    f["area"] = float(cell.attrs["area"])
+    return f
