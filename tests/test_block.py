@@ -257,6 +257,29 @@ def test_damaged_layout_fails_drc(block_run, tmp_path):
 
 
 @needs_flow
+def test_npc_clean(block_run):
+    res, _, _ = block_run
+    assert res.npc_drc == 0, res.npc_rules
+
+
+@needs_flow
+def test_damaged_block_without_npc_is_caught(block_run, tmp_path):
+    """The routed block with the npc of one library cell (every instance of es12t_inv_x1) removed:
+    our npc deck reports licon.npc_enc on the block."""
+    res, base, _ = block_run
+    lib = gdstk.read_gds(str(base / "block" / "es_block.gds"))
+    inv = next(c for c in lib.cells if c.name == "es12t_inv_x1")
+    hit = [p for p in inv.polygons if (p.layer, p.datatype) == (95, 20)]
+    assert hit
+    for p in hit:
+        inv.remove(p)
+    bad = tmp_path / "bad.gds"
+    lib.write_gds(str(bad))
+    r = drc.npc_drc(bad, "es_block", tmp_path / "n")
+    assert r.rules.get("licon.npc_enc", 0) > 0, r.rules
+
+
+@needs_flow
 def test_damaged_schematic_fails_lvs(block_run, tmp_path):
     """Two outputs swapped in the routed netlist: netgen must not match."""
     res, base, _ = block_run

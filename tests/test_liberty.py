@@ -313,20 +313,33 @@ def test_reduced_models_equal_the_full_kit_lib(char, tmp_path):
 
 
 # ------------------------------------------------------------------ leakage
+# Cells with no transistor that is off with a voltage across it (a tie's pull-up is on with its
+# drain unloaded and its gate held by a diode-connected nfet at zero current; a decap's devices are
+# all on with source = drain): their modelled leakage is zero, what ngspice prints is the solver's
+# residue (fA, either sign), under 10 fW in every state at every corner; the smallest leakage of a
+# cell with an off device is 0.3 pW (es12t_inv_x1, A = 1, tt: its off nfet).
+ZERO_LEAK_KINDS = ("tie", "decap")
+LEAK_FLOOR = 1e-5      # nW
+
+
 def test_leakage_rises_with_temperature():
-    """The committed Liberty: every cell's leakage at ss 100 C is above tt 25 C, as the cell mean
-    and in every state (the micro-binned models had es12t_inv_x1 leak less when hot)."""
-    tt, ss = (ch.lib_path(c).read_text() for c in ("tt", "ss"))
+    """The committed Liberty, every cell: leakage at ss 100 C above tt 25 C, as the cell mean and in
+    every state (the micro-binned models had es12t_inv_x1 leak less when hot); ties and decaps,
+    which have no off device, at zero (below LEAK_FLOOR) at every corner."""
+    texts = {c: ch.lib_path(c).read_text() for c in CORNERS}
     names = [n for n, s in cells.CELLS.items() if s.kind in ch.LIB_KINDS]
     assert names
     for n in names:
-        a, b = L.read_cell(ch.lib_path("tt"), n, tt), L.read_cell(ch.lib_path("ss"), n, ss)
-        assert float(b.attrs["cell_leakage_power"]) > float(a.attrs["cell_leakage_power"]) > 0, n
-        st = {g.attrs.get("when", ""): float(g.attrs["value"]) for g in a.sub("leakage_power")}
-        hot = {g.attrs.get("when", ""): float(g.attrs["value"]) for g in b.sub("leakage_power")}
-        assert st.keys() == hot.keys() and st, n
-        for w in st:
-            assert hot[w] > st[w], (n, w, st[w], hot[w])
+        g = {c: L.read_cell(ch.lib_path(c), n, texts[c]) for c in CORNERS}
+        st = {c: {x.attrs.get("when", ""): float(x.attrs["value"]) for x in g[c].sub("leakage_power")} for c in CORNERS}
+        assert st["tt"] and st["tt"].keys() == st["ss"].keys() == st["ff"].keys(), n
+        if cells.CELLS[n].kind in ZERO_LEAK_KINDS:
+            for c in CORNERS:
+                assert all(abs(v) < LEAK_FLOOR for v in st[c].values()), (n, c, st[c])
+            continue
+        assert float(g["ss"].attrs["cell_leakage_power"]) > float(g["tt"].attrs["cell_leakage_power"]) > 0, n
+        for w in st["tt"]:
+            assert st["ss"][w] > st["tt"][w] > 0, (n, w, st["tt"][w], st["ss"][w])
 
 
 @pytest.mark.parametrize("corner", ("tt", "ss"))

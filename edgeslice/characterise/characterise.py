@@ -606,7 +606,8 @@ def characterise(names=None, corners=("tt", "ss", "ff"), build: Path = BUILD, jo
                 plan["trans"] = trans
                 prep[(s.name, c)] = (deck, plan)
             else:
-                prep[(s.name, c)] = prep_deck(s, rcx[s.name], models[c], c, d)
+                if s.kind in LOGIC_KINDS:       # ties and decaps have no arc to calibrate
+                    prep[(s.name, c)] = prep_deck(s, rcx[s.name], models[c], c, d)
                 leaks[(s.name, c)] = leak_deck(s, rcx[s.name], models[c], c, d)
     say(f"characterise: {len(prep)} calibration decks, {len(leaks)} leakage decks")
     vals = runner.run_all([d for d, _ in prep.values()] + [d for d, _ in leaks.values()])
@@ -616,8 +617,8 @@ def characterise(names=None, corners=("tt", "ss", "ff"), build: Path = BUILD, jo
         arcs = arcs_for(s) if s.kind in LOGIC_KINDS else seq_delay_arcs(s) if s.kind in SEQ_KINDS else []
         for c in corners:
             vdd = spice.CORNERS[c][2]
-            deck, plan = prep[(s.name, c)]
-            v = vals[deck]
+            deck, plan = prep.get((s.name, c), (None, {"cal": []}))
+            v = vals[deck] if deck else {}
             cr = CellResult(s.name, s.kind, areas[s.name], c, spec=s)
             if s.kind in SEQ_KINDS:
                 v, states = seq.read_prep(deck, plan["trans"], plan)

@@ -471,6 +471,8 @@ class BlockResult:
     magic_rules: dict = field(default_factory=dict)
     klayout_drc: int = -1
     klayout_rules: dict = field(default_factory=dict)
+    npc_drc: int = -1
+    npc_rules: dict = field(default_factory=dict)
     lvs_match: bool = False
     lvs_why: list = field(default_factory=list)
     timing: dict = field(default_factory=dict)
@@ -543,6 +545,12 @@ def block(work: Path = BUILD / "block", build: Path = BUILD, reports: Path | Non
     kd = drc.klayout_drc(gds, TOP, work / "drc", threads=tools.cores())
     res.klayout_drc, res.klayout_rules = kd.count, kd.rules
     lap("klayout_drc", t0)
+    t0 = time.monotonic()
+    nd = drc.npc_drc(gds, TOP, work / "drc")
+    res.npc_drc, res.npc_rules = nd.count, nd.rules
+    lap("npc_drc", t0)
+    if nd.count:
+        res.problems.append(f"npc DRC: {nd.count} errors {nd.rules}")
     if md.count:
         res.problems.append(f"Magic DRC: {md.count} errors {md.rules}")
     if kd.count:
@@ -587,8 +595,43 @@ def block(work: Path = BUILD / "block", build: Path = BUILD, reports: Path | Non
     return _finish(res, work, reports, t_all)
 
 
-def png(gds: Path, out: Path, width: int = 640) -> Path:
-    return tools.layout_png(gds, TOP, out, width)
+BLOCK_PX_PER_UM = 13      # es_block.png: the die fits about 900 px; pin labels at 8 pt stay apart
+
+
+def png(gds: Path, out: Path) -> Path:
+    """The routed block drawn from the merged GDS (views/layoutplot): li1 .. met3, every cell's
+    outline, and the block's pins labelled outside the die edge they sit on (rotated on the top and
+    bottom edges), at BLOCK_PX_PER_UM with a 5 um scale bar."""
+    import gdstk
+    from ..views import layoutplot
+    lib = gdstk.read_gds(str(gds))
+    top = next((c for c in lib.top_level() if c.name == TOP), None)
+    if top is None:
+        raise ToolError(f"{gds}: no top cell {TOP}")
+    (x0, y0), (x1, y1) = top.bounding_box()
+    pad = 5.0
+    labels, seen = [], set()
+    for lab in sorted(top.get_labels(depth=0), key=lambda l: (l.text, l.origin[0], l.origin[1])):
+        if lab.text in seen:
+            continue
+        seen.add(lab.text)
+        x, y = lab.origin
+        d = {"left": x - x0, "right": x1 - x, "bottom": y - y0, "top": y1 - y}
+        edge = min(d, key=d.get)
+        if edge == "left":
+            labels.append((lab.text, x0 - pad / 2, y, 0.0))
+        elif edge == "right":
+            labels.append((lab.text, x1 + pad / 2, y, 0.0))
+        elif edge == "bottom":
+            labels.append((lab.text, x, y0 - pad / 2, 90.0))
+        else:
+            labels.append((lab.text, x, y1 + pad / 2, 90.0))
+    a = layoutplot.L["areaid_sc"]["drawing"]
+    outlines = [p.bounding_box() for p in top.get_polygons(depth=None, layer=a[0], datatype=a[1])]
+    return layoutplot.draw(top, out, BLOCK_PX_PER_UM, f"{TOP}: li1, met1, met2, met3, cell outlines (dashed), pins",
+                           layers=("li1", "met1", "met2", "met3"), labels=labels, label_size=7.0,
+                           window=((x0 - pad, y0 - pad), (x1 + pad, y1 + pad)), bar_um=5.0, outlines=outlines,
+                           tick_um=10.0)
 
 
 def _finish(res: BlockResult, work: Path, reports: Path | None, t_all: float) -> BlockResult:
@@ -624,6 +667,7 @@ def summary(res: BlockResult, times: bool = False) -> str:
               f"| detailed-router violations | {f.get('route_drc', '?')} |",
               f"| Magic DRC, drc(full), merged GDS | {res.magic_drc} |",
               f"| KLayout DRC, sky130A_mr.drc feol+beol+offgrid | {res.klayout_drc} |",
+              f"| npc DRC, our deck (licon.npc_enc, npc.1, npc.2) | {res.npc_drc} |",
               f"| LVS, netgen: Magic extraction vs OpenROAD write_cdl + {LIBNAME}.cdl | "
               f"{'match' if res.lvs_match else 'MISMATCH'} |",
               f"| clock / CTS | {'clock ' + res.clock + ', CTS with ' + ' '.join(CLKBUFS) if res.clock else 'no clock (no sequential cell yet): CTS skipped'} |"]

@@ -158,6 +158,41 @@ def timing_diagram(spec, out: Path, tt: dict | None) -> Path:
     return out
 
 
+def delay_plot(name: str, libs: dict, out: Path) -> Path | None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(4.0, 2.6), dpi=100)
+    drawn = False
+    for corner, style in zip(CORNERS, ("-", "--", ":")):
+        c = L.read_cell(libs[corner], name)
+        if c is None:
+            continue
+        i, o = _arc(c)
+        if i is None:
+            continue
+        t = L.timing_tables(c, o.args[0], i.args[0])
+        if not t:
+            continue
+        loads = t["cell_rise"].index_2
+        for k, col in (("cell_rise", "tab:red"), ("cell_fall", "tab:blue")):
+            ax.plot([x * 1e3 for x in loads], [t[k].lookup(SLEW, x) * 1e3 for x in loads], style, color=col,
+                    label=f"{k.split('_')[1]} {corner}")
+            drawn = True
+    if not drawn:
+        plt.close(fig)
+        return None
+    ax.set_xlabel("load (fF)")
+    ax.set_ylabel(f"delay (ps), slew {SLEW * 1e3:.0f} ps")
+    ax.set_title(f"{name}: {o.args[0]} from {i.args[0]}", fontsize=9)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=6, ncol=3)
+    fig.tight_layout()
+    fig.savefig(out, metadata={"Software": None})
+    plt.close(fig)
+    return out
+
+
 def _fmt(v, scale, nd=1):
     return "-" if v is None or v != v else f"{v * scale:.{nd}f}"
 

@@ -24,11 +24,11 @@ contention nodes, no ratioed keepers.
 | `build/gds/<cell>.gds`, `build/gds/edgeslice_12t.gds` | layout of each cell, and of all cells |
 | `build/ctx/<cell>__ctx.gds`, `build/ctx/es12t_array.gds` | each cell between two tap cells; the abutment array (4 rows, alternate rows mirrored about x, alternate cells about y, every cell next to itself and its neighbours, taps at the table's pitch) |
 | `build/results/<cell>.json` | every check's figures |
-| `build/report.md` (also printed) | the per-cell table: sites, area, Magic DRC, KLayout DRC, LVS, function at tt and ss, XOR margin to the nearest kit cell |
+| `build/report.md` (also printed) | the per-cell table: sites, area, Magic DRC, KLayout DRC, npc DRC, LVS, no gate on a rail, function at tt and ss, XOR margin to the nearest kit cell, Liberty functions, LEF pins |
 | `build/png/<cell>.png` | a picture of each cell (KLayout) |
 | `reports/flipflops.md` (committed, `make ffbench`) | the flip-flop bench: our latches and flip-flop against sky130_fd_sc_hd dfxtp_1, dlxtp_1, dlxtn_1, all extracted from layout |
 | `lib/lib/edgeslice_12t__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`, `reports/vs_kit.md` (committed) | Liberty from our ngspice characterisation of the extracted netlists; our cells against sky130_fd_sc_hd |
-| `lib/datasheets/<cell>.md` (committed) | one page per cell: function, pins, size, layout picture, figures per corner, the nearest kit cell |
+| `lib/datasheets/<cell>.md` (committed) | one page per cell: function (latches and flip-flops as an edge / level table), pins, size, layout picture (one scale in um for every cell, pin labels, scale bar), figures per corner (latches and flip-flops: clock-to-Q, setup, hold, min pulse width, pin capacitances, clock energy per cycle with D held and at 10 % activity, leakage, a timing diagram of the definitions), the nearest kit cell |
 | `lib/cdl/edgeslice_12t.cdl` (committed) | the hand-written schematics of all cells, concatenated |
 | `lib/verilog/edgeslice_12t.v`, `edgeslice_12t_bb.v` (committed) | functional/timing models (`USE_POWER_PINS` for power ports, `FUNCTIONAL` drops `specify`) and blackboxes, from the cell Specs |
 | `lib/lef/es12t_site.lef`, `lib/lef/edgeslice_12t.lef` (committed) | the site (from the template) and the cell abstracts (Magic `lef write` of the built layout) |
@@ -89,6 +89,51 @@ all 8 orientations, which must leave at least 25 % of our drawn area different, 
 The tap cell's LVS is that of a tap | inv_x1 | tap row: the taps alone must tie the inverter's VPB
 to VPWR and VNB to VGND.
 
+Four checks the kit's decks do not make (our GDS is written by gdstk, not by Magic, so layers Magic
+would generate on output are ours to check), each with a damage test that it catches (`tests/test_checks.py`):
+
+- **npc** (`edgeslice/verify/npc.drc`, our own KLayout deck): every poly licon enclosed by npc by
+  `licon.npc_enc` (0.10 um, square corners as Magic's cifoutput grows it), npc width `npc.1` and spacing
+  `npc.2`, values from the rule table; on every cell in context, the abutment array and the routed block.
+  Magic ignores npc when it reads GDS (it regenerates it) and `sky130A_mr.drc` checks npc only inside
+  areaid.ce, so without this deck a poly contact without npc passes every check (the damage test shows both
+  kit decks passing it).
+- **No gate on a rail** (`verify/rails.py`): no transistor gate on VPWR, VGND, VPB or VNB in any cell's
+  extracted netlist (tie cells and decaps included: their outputs are drains, their gates internal nodes).
+- **Liberty functions** (`verify/libcheck.py`): every `function` of the committed Liberty, and the `ff`
+  group's `clocked_on` / `next_state`, the `latch` group's `enable` / `data_in`, evaluated for every input
+  (and stored) state at tt, ss and ff against the cell's Boolean Spec, in seconds; `make lib` runs it on
+  what it writes, and the final verdict (`make summary`) runs it again.
+- **LEF pins** (`verify/pins.py`): each pin's DIRECTION and USE against sources the LEF writer does not
+  read: the hand-written CDL (a signal reaching only gates is an INPUT, one reaching a source or drain an
+  OUTPUT; a supply reaching pfet terminals is POWER, nfet terminals GROUND) and the Verilog model
+  (`input` / `output`, and `supply1` / `supply0` for the power pins).
+
+## Device models
+
+Every simulation (function checks, characterisation, the flip-flop bench with the kit's cells, the
+tests) runs on the kit's **combined (continuous) models**, `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`,
+named in the rule table (`rules/sky130.yaml`, `models.spice`, with the reason). The original SKY130 models
+in `libs.tech/ngspice` are micro-binned: the kit's `combined/README` says they are accurate only at the
+characterised widths and lengths and "can diverge considerably for other device sizes"; ours are
+W 0.64, 0.84, 1.20, 1.26, 1.68 um. With them an off `pfet_01v8` of W 1.20 leaked 75 pA at tt 25 C and
+34 pA at ss 100 C (leakage falling with temperature, which is not physical), and es12t_inv_x1 leaked
+less at ss than at tt; the continuous models give 298 and 1774 pA. `spice/ngspice.py` `model_file` writes
+one reduced file per corner from the library's `.lib <corner>` section: its parameters, the continuous
+FET parameter, global and model files, and for the kit cells' `special_nfet_01v8` (not in the continuous
+set) the section's entries for it. It parses in about 0.1 s instead of 7 s; `tests/test_models.py`
+checks every device we and the benched kit cells use, on and off, at tt, ss and ff, against the full
+section (equal to 6 digits).
+
+**Leakage** is a DC operating point with ngspice's `gmin` at 1e-15 S (`spice.LEAK_GMIN`), in the Liberty
+and in the flip-flop bench. ngspice's default, 1e-12 S across every junction, added tens of pW per cell
+(the kit's dfxtp_1 read 57 pW at 1e-12 S); at 1e-15 S the figure no longer moves: 100x smaller changes
+no cell's leakage by more than 0.5 % (`tests/test_liberty.py::test_leakage_does_not_depend_on_gmin`,
+and the bench's table *Leakage against gmin*). Leakage rises with temperature for every cell in every
+state (ss 100 C above tt 25 C, `test_leakage_rises_with_temperature`). With standard-Vt pfets our
+latches and flip-flop leak about two orders of magnitude more than the kit's (which pull up with
+`pfet_01v8_hvt`): the datasheets say so, and it is a row of `reports/targets.yaml`.
+
 ## Cells (release 0.1)
 
 Each cell ships a hand-written CDL (`schematics/`, concatenated in `lib/cdl/`), a Verilog model with
@@ -121,9 +166,9 @@ and a backtracking search that gives each net a track.
 7 x 7 tables (input slew 0.01 .. 1.5 ns x load up to each pin's max_capacitance), pin capacitance, internal
 power, leakage per input state, pg_pins as the kit's; for latches and flip-flops clock-to-Q, setup and hold
 by 10 % clock-to-Q push-out and min pulse width. Every definition is written in each file's header.
-Models: one reduced file per corner holding only the devices we use (checked equal to the full
-`sky130.lib.spice` by `tests/test_liberty.py`), loaded once per deck; decks run in parallel on the usable
-cores. `benchmarks/characterise.py` measures it: 294 ngspice runs for 13 cells x 3 corners in
+Models: the combined (continuous) models, one reduced file per corner (see *Device models*), loaded once
+per deck; leakage at a DC operating point per input state with gmin 1e-15 S; decks run in parallel on the
+usable cores. `benchmarks/characterise.py` measures it: 294 ngspice runs for 13 cells x 3 corners in
 128 s on 8 cores (2.3 runs/s) and 445 s on 2 cores (`taskset -c 0,1`, 0.66 runs/s), against targets of
 10 and 30 minutes. Each cell's arc is re-simulated off the table grid and must agree with the table's
 interpolation within 10 %.

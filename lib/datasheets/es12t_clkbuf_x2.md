@@ -8,9 +8,11 @@ Clock buffer, 1 + 2 fingers.
 
 ![layout](img/es12t_clkbuf_x2.png)
 
+Layout drawn from the GDS at 60 px per um, the same scale on every datasheet; axes in um, 1 um scale bar. Colours: nwell lavender, diff green, tap cyan, poly red, contacts black, li1 purple, met1 blue (met2 orange, met3 brown in the block); dashed: the cell outline (areaid.sc).
+
 | pin | direction | use | capacitance (tt, fF) |
 |---|---|---|---|
-| A | input | signal | 3.25 |
+| A | input | signal | 3.23 |
 | X | output | signal | - |
 | VPWR | inout | power | - |
 | VGND | inout | ground | - |
@@ -21,11 +23,11 @@ Characterised from the extracted R+C netlist (`lib/lib/`), at input slew 100 ps 
 
 | corner | cell | rise delay ps | fall delay ps | rise tr ps | fall tr ps | input cap fF | leakage pW |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | es12t_clkbuf_x2 | 108.2 | 116.5 | 38.7 | 35.2 | 3.25 | 585.8 |
+| tt_025C_1v80 | es12t_clkbuf_x2 | 112.9 | 120.7 | 41.9 | 38.0 | 3.23 | 917.1 |
 | tt_025C_1v80 | hd clkbuf_2 | 138.8 | 145.6 | 65.5 | 48.6 | 2.18 | 4.2 |
-| ss_100C_1v60 | es12t_clkbuf_x2 | 166.9 | 176.3 | 60.1 | 56.9 | 3.26 | 398.8 |
+| ss_100C_1v60 | es12t_clkbuf_x2 | 150.9 | 156.3 | 54.1 | 54.8 | 3.10 | 4477.9 |
 | ss_100C_1v60 | hd clkbuf_2 | 226.4 | 230.0 | 104.4 | 87.5 | 2.18 | 5118.5 |
-| ff_n40C_1v95 | es12t_clkbuf_x2 | 74.5 | 84.5 | 29.3 | 27.0 | 3.19 | 502.2 |
+| ff_n40C_1v95 | es12t_clkbuf_x2 | 87.6 | 98.6 | 36.2 | 29.6 | 3.34 | 258.6 |
 | ff_n40C_1v95 | hd clkbuf_2 | 96.2 | 108.5 | 50.2 | 34.8 | 2.22 | 9.5 |
 
 ![delay against load](img/es12t_clkbuf_x2_delay.png)

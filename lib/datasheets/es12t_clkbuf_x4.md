@@ -8,9 +8,11 @@ Clock buffer, 1 + 4 fingers.
 
 ![layout](img/es12t_clkbuf_x4.png)
 
+Layout drawn from the GDS at 60 px per um, the same scale on every datasheet; axes in um, 1 um scale bar. Colours: nwell lavender, diff green, tap cyan, poly red, contacts black, li1 purple, met1 blue (met2 orange, met3 brown in the block); dashed: the cell outline (areaid.sc).
+
 | pin | direction | use | capacitance (tt, fF) |
 |---|---|---|---|
-| A | input | signal | 3.14 |
+| A | input | signal | 3.13 |
 | X | output | signal | - |
 | VPWR | inout | power | - |
 | VGND | inout | ground | - |
@@ -21,11 +23,11 @@ Characterised from the extracted R+C netlist (`lib/lib/`), at input slew 100 ps 
 
 | corner | cell | rise delay ps | fall delay ps | rise tr ps | fall tr ps | input cap fF | leakage pW |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | es12t_clkbuf_x4 | 126.2 | 137.7 | 33.6 | 31.8 | 3.14 | 976.5 |
+| tt_025C_1v80 | es12t_clkbuf_x4 | 131.5 | 143.0 | 36.4 | 34.2 | 3.13 | 1528.5 |
 | tt_025C_1v80 | hd clkbuf_4 | 152.6 | 167.0 | 48.5 | 39.2 | 2.11 | 4.6 |
-| ss_100C_1v60 | es12t_clkbuf_x4 | 194.8 | 213.2 | 54.1 | 51.0 | 3.21 | 663.1 |
+| ss_100C_1v60 | es12t_clkbuf_x4 | 176.4 | 182.8 | 49.3 | 47.5 | 3.04 | 7461.6 |
 | ss_100C_1v60 | hd clkbuf_4 | 255.1 | 268.3 | 81.6 | 67.6 | 2.12 | 6464.4 |
-| ff_n40C_1v95 | es12t_clkbuf_x4 | 89.6 | 99.2 | 25.4 | 24.2 | 3.10 | 837.0 |
+| ff_n40C_1v95 | es12t_clkbuf_x4 | 102.6 | 118.7 | 30.4 | 27.3 | 3.23 | 431.0 |
 | ff_n40C_1v95 | hd clkbuf_4 | 106.8 | 123.4 | 36.0 | 29.0 | 2.14 | 15.8 |
 
 ![delay against load](img/es12t_clkbuf_x4_delay.png)

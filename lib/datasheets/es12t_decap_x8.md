@@ -6,6 +6,8 @@ Decoupling capacitor, 8 sites, 3 finger pairs.
 
 ![layout](img/es12t_decap_x8.png)
 
+Layout drawn from the GDS at 60 px per um, the same scale on every datasheet; axes in um, 1 um scale bar. Colours: nwell lavender, diff green, tap cyan, poly red, contacts black, li1 purple, met1 blue (met2 orange, met3 brown in the block); dashed: the cell outline (areaid.sc).
+
 | pin | direction | use | capacitance (tt, fF) |
 |---|---|---|---|
 | VPWR | inout | power | - |
@@ -15,8 +17,8 @@ Decoupling capacitor, 8 sites, 3 finger pairs.
 
 Checked on the extracted R+C netlist by the verification loop:
 
-- ss: C=33.2 fF (>= 19.2), leakage 0.626 fA
-- tt: C=34.9 fF (>= 19.2), leakage 0.679 fA
+- ss: C=34.3 fF (>= 19.2), leakage 0.624 fA
+- tt: C=34.9 fF (>= 19.2), leakage 0.672 fA
 
 The leakage is junction and subthreshold current only: the kit's BSIM4 models have gate tunnelling off (igcmod = igbmod = 0), so gate-oxide leakage of the decap is not modelled.
 

@@ -8,9 +8,11 @@ Inverter, 4 fingers.
 
 ![layout](img/es12t_inv_x4.png)
 
+Layout drawn from the GDS at 60 px per um, the same scale on every datasheet; axes in um, 1 um scale bar. Colours: nwell lavender, diff green, tap cyan, poly red, contacts black, li1 purple, met1 blue (met2 orange, met3 brown in the block); dashed: the cell outline (areaid.sc).
+
 | pin | direction | use | capacitance (tt, fF) |
 |---|---|---|---|
-| A | input | signal | 12.80 |
+| A | input | signal | 12.79 |
 | Y | output | signal | - |
 | VPWR | inout | power | - |
 | VGND | inout | ground | - |
@@ -21,11 +23,11 @@ Characterised from the extracted R+C netlist (`lib/lib/`), at input slew 100 ps 
 
 | corner | cell | rise delay ps | fall delay ps | rise tr ps | fall tr ps | input cap fF | leakage pW |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | es12t_inv_x4 | 57.0 | 47.4 | 39.5 | 29.8 | 12.80 | 781.2 |
+| tt_025C_1v80 | es12t_inv_x4 | 57.4 | 48.1 | 41.1 | 30.3 | 12.79 | 1223.0 |
 | tt_025C_1v80 | hd inv_4 | 75.1 | 42.0 | 46.5 | 30.4 | 9.00 | 4.5 |
-| ss_100C_1v60 | es12t_inv_x4 | 74.4 | 70.8 | 48.2 | 34.5 | 13.25 | 530.3 |
+| ss_100C_1v60 | es12t_inv_x4 | 66.7 | 65.3 | 45.8 | 34.9 | 12.48 | 5966.9 |
 | ss_100C_1v60 | hd inv_4 | 99.6 | 72.9 | 62.2 | 37.7 | 8.97 | 6100.4 |
-| ff_n40C_1v95 | es12t_inv_x4 | 44.5 | 30.0 | 33.6 | 27.3 | 12.31 | 669.6 |
+| ff_n40C_1v95 | es12t_inv_x4 | 50.2 | 34.5 | 38.3 | 27.2 | 13.12 | 344.8 |
 | ff_n40C_1v95 | hd inv_4 | 61.3 | 20.9 | 40.1 | 27.6 | 9.04 | 12.5 |
 
 ![delay against load](img/es12t_inv_x4_delay.png)

@@ -2,25 +2,45 @@
 
 Transmission-gate D latch, transparent while GATE is high.
 
-**Function:** `Q = IQ`
+**Function:** while GATE = 1 the latch is transparent (Q follows D); when GATE goes to 0 (fall) Q keeps the value D had just before (setup and hold to that edge below).
+
+| GATE | D | Q |
+|---|---|---|
+| 1 | 0 | 0 |
+| 1 | 1 | 1 |
+| 0 | any | Q (holds) |
 
 **Size:** 20 sites, 9.20 x 4.08 um, 37.536 um^2 (SITE es12t).
 
 ![layout](img/es12t_latp_x1.png)
 
+Layout drawn from the GDS at 60 px per um, the same scale on every datasheet; axes in um, 1 um scale bar. Colours: nwell lavender, diff green, tap cyan, poly red, contacts black, li1 purple, met1 blue (met2 orange, met3 brown in the block); dashed: the cell outline (areaid.sc).
+
 | pin | direction | use | capacitance (tt, fF) |
 |---|---|---|---|
-| D | input | signal | 2.88 |
-| GATE | input | signal | 2.74 |
+| D | input | signal | 2.89 |
+| GATE | input | signal | 2.73 |
 | Q | output | signal | - |
 | VPWR | inout | power | - |
 | VGND | inout | ground | - |
 | VPB | inout | nwell | - |
 | VNB | inout | substrate | - |
 
-Checked on the extracted R+C netlist by the verification loop:
+Characterised from the extracted R+C netlist (`lib/lib/`, definitions in each file's header), at clock and data slew 100 ps and Q load 10 fF. Setup and hold: rise / fall = rising / falling data; clock-to-Q: Q rising / falling. Energy is the cell's internal energy from the Liberty (the load's C VDD^2 not included): per clock cycle with D held (clock pin rise + fall), and at 10 % data activity (that plus 0.1 x (a D edge + the extra of a Q-switching clock edge)). The flip-flop bench (`reports/flipflops.md`) measures energy with real drivers and load.
 
-- ss: 47 samples over 24 clock cycles ok
-- tt: 47 samples over 24 clock cycles ok
+| corner | cell | clock-to-Q rise / fall ps | setup rise / fall ps | hold rise / fall ps | min pulse high / low ps | clock pin fF | D pin fF | clock energy per cycle, D held fJ | energy per cycle at 10 % fJ | leakage pW |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | es12t_latp_x1 | 292 / 295 | 33 / 146 | -12 / -100 | 135 / - | 2.73 | 2.89 | 45.0 | 48.5 | 1699 |
+| tt_025C_1v80 | hd dlxtp_1 | 370 / 315 | 194 / 35 | -181 / -24 | 298 / - | 1.75 | 1.77 | - | - | - |
+| ss_100C_1v60 | es12t_latp_x1 | 412 / 422 | 75 / 201 | -39 / -146 | 189 / - | 2.64 | 2.80 | 36.4 | 39.3 | 9050 |
+| ss_100C_1v60 | hd dlxtp_1 | 728 / 599 | 437 / 79 | -404 / -55 | 535 / - | 1.64 | 1.66 | - | - | - |
+| ff_n40C_1v95 | es12t_latp_x1 | 225 / 219 | 10 / 113 | 5 / -67 | 96 / - | 2.82 | 2.93 | 51.9 | 56.1 | 426 |
+| ff_n40C_1v95 | hd dlxtp_1 | 235 / 203 | 106 / 21 | -100 / -14 | 201 / - | 1.82 | 1.86 | - | - | - |
+
+The kit's hd dlxtp_1 from its own Liberty: timing and pin capacitance only (its internal power and leakage come from a different characterisation and are not comparable; the flip-flop bench compares them on one bench and the same models). '-' in a min pulse column: no constraint of that level in the Liberty.
+
+**Leakage, honestly:** our cells use standard-Vt devices only (nfet_01v8 / pfet_01v8, the design style of the README); an off pfet_01v8 leaks far more than the kit's high-Vt pfet_01v8_hvt, which the kit's latches and flip-flops use for their pull-ups. On the same models and bench this cell leaks about two orders of magnitude more than the kit's cell (`reports/flipflops.md`, headline; the figure is a row of `reports/targets.yaml`, the list of figures not yet met). Leakage rises with temperature (ss 100 C far above tt 25 C); the ff corner is at -40 C.
+
+![timing diagram](img/es12t_latp_x1_timing.png)
 
 Verification: DRC in context (Magic drc(full), KLayout sky130A_mr.drc), LVS against `schematics/es12t_latp_x1.cdl`; see `make` for the per-cell table.

@@ -6,6 +6,8 @@ Well and substrate ties (VPB to VPWR, VNB to VGND).
 
 ![layout](img/es12t_tap.png)
 
+Layout drawn from the GDS at 60 px per um, the same scale on every datasheet; axes in um, 1 um scale bar. Colours: nwell lavender, diff green, tap cyan, poly red, contacts black, li1 purple, met1 blue (met2 orange, met3 brown in the block); dashed: the cell outline (areaid.sc).
+
 | pin | direction | use | capacitance (tt, fF) |
 |---|---|---|---|
 | VPWR | inout | power | - |

@@ -8,6 +8,8 @@ Tie-high: HI driven by a pfet, no gate on a rail.
 
 ![layout](img/es12t_tiehi.png)
 
+Layout drawn from the GDS at 60 px per um, the same scale on every datasheet; axes in um, 1 um scale bar. Colours: nwell lavender, diff green, tap cyan, poly red, contacts black, li1 purple, met1 blue (met2 orange, met3 brown in the block); dashed: the cell outline (areaid.sc).
+
 | pin | direction | use | capacitance (tt, fF) |
 |---|---|---|---|
 | HI | output | signal | - |
@@ -18,8 +20,8 @@ Tie-high: HI driven by a pfet, no gate on a rail.
 
 Checked on the extracted R+C netlist by the verification loop:
 
-- ss: HI=1.535 V at 20 uA (drop 65 mV, limit 100); unloaded 1.600 V
-- tt: HI=1.756 V at 20 uA (drop 44 mV, limit 100); unloaded 1.800 V
+- ss: HI=1.537 V at 20 uA (drop 63 mV, limit 100); unloaded 1.600 V
+- tt: HI=1.750 V at 20 uA (drop 50 mV, limit 100); unloaded 1.800 V
 
 Nearest sky130_fd_sc_hd cell: sky130_fd_sc_hd__conb_1 (different row height; not interchangeable).
 

@@ -8,6 +8,8 @@ Tie-low: LO driven by an nfet, no gate on a rail.
 
 ![layout](img/es12t_tielo.png)
 
+Layout drawn from the GDS at 60 px per um, the same scale on every datasheet; axes in um, 1 um scale bar. Colours: nwell lavender, diff green, tap cyan, poly red, contacts black, li1 purple, met1 blue (met2 orange, met3 brown in the block); dashed: the cell outline (areaid.sc).
+
 | pin | direction | use | capacitance (tt, fF) |
 |---|---|---|---|
 | LO | output | signal | - |
@@ -18,8 +20,8 @@ Tie-low: LO driven by an nfet, no gate on a rail.
 
 Checked on the extracted R+C netlist by the verification loop:
 
-- ss: LO=0.041 V at 20 uA (drop 41 mV, limit 100); unloaded -0.000 V
-- tt: LO=0.024 V at 20 uA (drop 24 mV, limit 100); unloaded -0.000 V
+- ss: LO=0.040 V at 20 uA (drop 40 mV, limit 100); unloaded 0.000 V
+- tt: LO=0.027 V at 20 uA (drop 27 mV, limit 100); unloaded 0.000 V
 
 Nearest sky130_fd_sc_hd cell: sky130_fd_sc_hd__conb_1 (different row height; not interchangeable).
 
