@@ -609,8 +609,11 @@ def png(gds: Path, out: Path) -> Path:
     if top is None:
         raise ToolError(f"{gds}: no top cell {TOP}")
     (x0, y0), (x1, y1) = top.bounding_box()
-    pad = 5.0
-    labels, seen = [], set()
+    # each pin label just outside the edge it sits on; labels closer than SEP along an edge go to
+    # a further tier out, so none overlaps another
+    SEP, GAP, TIER = 1.6, 2.5, 4.0        # um
+    placed = {e: [] for e in ("left", "right", "bottom", "top")}
+    seen = set()
     for lab in sorted(top.get_labels(depth=0), key=lambda l: (l.text, l.origin[0], l.origin[1])):
         if lab.text in seen:
             continue
@@ -618,14 +621,26 @@ def png(gds: Path, out: Path) -> Path:
         x, y = lab.origin
         d = {"left": x - x0, "right": x1 - x, "bottom": y - y0, "top": y1 - y}
         edge = min(d, key=d.get)
-        if edge == "left":
-            labels.append((lab.text, x0 - pad / 2, y, 0.0))
-        elif edge == "right":
-            labels.append((lab.text, x1 + pad / 2, y, 0.0))
-        elif edge == "bottom":
-            labels.append((lab.text, x, y0 - pad / 2, 90.0))
-        else:
-            labels.append((lab.text, x, y1 + pad / 2, 90.0))
+        pos = y if edge in ("left", "right") else x
+        tier = 0
+        while any(t == tier and abs(p - pos) < SEP for _, p, t in placed[edge]):
+            tier += 1
+        placed[edge].append((lab.text, pos, tier))
+    tiers = max((t for v in placed.values() for _, _, t in v), default=0)
+    pad = GAP + TIER * tiers + 3.0
+    labels = []
+    for edge, v in placed.items():
+        for text, pos, t in v:
+            off = GAP + TIER * t
+            if edge == "left":
+                labels.append((text, x0 - off, pos, 0.0))
+            elif edge == "right":
+                labels.append((text, x1 + off, pos, 0.0))
+            elif edge == "bottom":
+                labels.append((text, pos, y0 - off, 90.0))
+            else:
+                labels.append((text, pos, y1 + off, 90.0))
+    labels.sort()
     a = layoutplot.L["areaid_sc"]["drawing"]
     outlines = [p.bounding_box() for p in top.get_polygons(depth=None, layer=a[0], datatype=a[1])]
     return layoutplot.draw(top, out, BLOCK_PX_PER_UM, f"{TOP}: li1, met1, met2, met3, cell outlines (dashed), pins",

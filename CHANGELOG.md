@@ -19,3 +19,61 @@
 - Test scoreboard: each cell with each check (DRC, LVS, simulation, XOR, Liberty re-simulation,
   model against SPICE), the library-wide view and block checks, and each damage caught or missed.
 - Characterisation benchmark figures in the README; decap datasheets say that gate leakage is not modelled.
+
+### Issue 12: continuous device models, true leakage, four new checks, datasheets a designer can read
+
+- **Device models.** Every simulation (function checks, characterisation, the flip-flop bench on both
+  sides, the tests) now runs on the kit's combined (continuous) models, `libs.tech/combined/sky130.lib.spice`,
+  instead of the micro-binned `libs.tech/ngspice` ones (accurate only at the characterised W/L; ours are
+  not those sizes). The choice and its reason are in the README (*Device models*) and the rule table
+  (`models.spice`, checked by the loader). One reduced file per corner (the section's parameters and
+  continuous FET models, plus the kit cells' `special_nfet_01v8`), checked device by device, on and off,
+  at tt/ss/ff against the full section (`tests/test_models.py`).
+- **Leakage** is a DC operating point at ngspice gmin 1e-15 S (was 1e-12 S, which added about 2 pA per
+  junction; ties, decaps and logic cells had their leakage read from the end of a transient). 100x
+  smaller gmin moves no figure by more than 0.3 % (Liberty: `test_leakage_does_not_depend_on_gmin`;
+  bench: table *Leakage against gmin*). Leakage now rises with temperature for every cell in every state
+  (`test_leakage_rises_with_temperature`); ties and decaps, which have no off device, read zero (< 10 fW).
+- **What moved, Liberty** (`make lib`, same extracted netlists; 5th / median / 95th percentile over every
+  cell_rise / cell_fall entry of every table):
+  - tt 25 C: delays -3 / +1.4 / +6 % (-12 / +4 / +17 ps); transitions median +1.6 %; setup / hold
+    median +2 ps (-24 .. +26 ps); pin capacitance within 1 %; leakage x1.57 for the inverters and clock
+    buffers (es12t_inv_x1 195 -> 306 pW), x3.7 for the latches and the flip-flop (tgff 582 -> 2148 pW).
+  - ss 100 C: delays -16 / -8.7 / +4 % (-115 / -33 / +25 ps); setup / hold median -13 ps (-172 .. +116 ps);
+    pin capacitance -5 %; leakage x11 (inverters, buffers: es12t_inv_x1 135 -> 1494 pW, now above tt)
+    and x42 (latches, flip-flop: tgff 274 -> 11494 pW).
+  - ff -40 C: delays -13 / +8.5 / +26 % (-86 / +17 / +59 ps; the latches' and flip-flop's clock-to-Q
+    +12 to +17 %); setup / hold median +9 ps; pin capacitance +4 to +7 %; leakage x0.51 (combinational)
+    and x0.73 (sequential).
+  - `reports/vs_kit.md` regenerated (at tt the inverters' delays +1 to +3 %, leakage ratios to the kit's
+    Liberty 37-272x -> 57-425x).
+- **What moved, flip-flop bench** (`make ffbench`, es12t_tgff_x1 against sky130_fd_sc_hd__dfxtp_1, both on
+  the new models and gmin):
+
+  | figure | before: ours / kit (ratio) | after: ours / kit (ratio) |
+  |---|---|---|
+  | energy per cycle at 10 %, tt | 124.82 / 82.35 fJ (1.52) | 125.20 / 81.25 fJ (1.54) |
+  | leakage, tt | 581.83 / 56.78 pW (10.25) | 2148.17 / 15.28 pW (140.60) |
+  | worst D-to-Q, tt | 401.89 / 425.85 ps (0.94) | 432.43 / 453.55 ps (0.95) |
+  | energy per cycle at 10 %, ss | 101.68 / 65.73 fJ (1.55) | 100.02 / 64.71 fJ (1.55) |
+  | leakage, ss | 273.69 / 55.39 pW (4.94) | 11493.89 / 28.11 pW (408.95) |
+  | worst D-to-Q, ss | 752.55 / 889.24 ps (0.85) | 644.23 / 768.57 ps (0.84) |
+
+  The kit's 57 pW was mostly gmin (15 pW at 1e-15 S); ours was understated by the binned pfet model
+  (an off pfet_01v8 of W 1.2 leaks 296 pA at tt on the continuous models). Our standard-Vt pfets leak
+  about 140x (tt) to 410x (ss) the kit's pfet_01v8_hvt pull-ups: the targets row says so (measured
+  140.60); the device flavour is unchanged.
+- **Checks the kit's decks do not make**, each on every cell with a damage test that it catches, in the
+  loop, its table, the final verdict and the scoreboard: our KLayout npc deck (`verify/npc.drc`:
+  licon.npc_enc, npc.1, npc.2) on every cell in context, the abutment array and the routed block (the
+  damage test shows Magic and sky130A_mr.drc passing a poly contact without npc); no transistor gate on a
+  supply net in any extracted netlist; every Liberty function / next_state / clocked_on / enable / data_in
+  against the Spec for every input state at tt/ss/ff (also run by `make lib` and `make summary`); LEF
+  pin DIRECTION / USE against the CDL and the Verilog model.
+- **Datasheets**: layout pictures drawn from the GDS at one scale (60 px per um) for every cell, axes in
+  um, a 1 um scale bar, pin labels (a 1-site filler is 138 x 383 px, was 240 x 2379); latches and the
+  flip-flop get clock-to-Q, setup, hold, minimum pulse width, clock- and D-pin capacitance, clock energy
+  per cycle with D held and at 10 % activity, leakage per corner (the kit's cell beside it), the
+  function as an edge / level table and a timing diagram of the definitions, and say plainly why they
+  leak. `reports/es_block.png` drawn the same way with every pin labelled outside its edge;
+  `reports/flipflops_energy.png` with a marker per cell, coinciding curves drawn hollow and larger.

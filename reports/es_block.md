@@ -14,11 +14,12 @@ Written by `make block` (edgeslice/flow.py); the picture is `es_block.png`.
 | detailed-router violations | 0 |
 | Magic DRC, drc(full), merged GDS | 0 |
 | KLayout DRC, sky130A_mr.drc feol+beol+offgrid | 0 |
+| npc DRC, our deck (licon.npc_enc, npc.1, npc.2) | 0 |
 | LVS, netgen: Magic extraction vs OpenROAD write_cdl + edgeslice_12t.cdl | match |
 | clock / CTS | clock clk, CTS with es12t_clkbuf_x2 es12t_clkbuf_x4 es12t_clkbuf_x8 |
 | gate-level simulation (plain) | pass: 920 checks passed |
 | gate-level simulation (power_pins) | pass: 920 checks passed |
-| same netlist through ORFS's Makefile on the platform | 6_final.gds in 61.2 s; Magic DRC 0, KLayout DRC 0; logic cells after ORFS's resizer: clkbuf_x2 30, inv_x1 8, inv_x2 4, inv_x4 4, latn_x1 1, latp_x1 1, tgff_x1 1, tiehi 1, tielo 1 |
+| same netlist through ORFS's Makefile on the platform | 6_final.gds; Magic DRC 0, KLayout DRC 0; logic cells after ORFS's resizer: clkbuf_x2 30, inv_x1 8, inv_x2 4, inv_x4 4, latn_x1 1, latp_x1 1, tgff_x1 1, tiehi 1, tielo 1 |
 
 Cells used:
 
@@ -46,28 +47,26 @@ Timing (OpenSTA, extracted SPEF from OpenRCX, input slew 0.1 ns, output load 5 f
 
 | corner | setup WNS ns | hold WNS ns |
 |---|---|---|
-| tt | 5.787 | 2.147 |
-| ss | 5.653 | 2.241 |
+| tt | 5.777 | 2.155 |
+| ss | 5.704 | 2.204 |
 | output | tt max / min ns | ss max / min ns |
 |---|---|---|
-| q_ff | 0.344 / 0.311 | 0.603 / 0.538 |
-| q_lat_n | 0.284 / 0.249 | 0.495 / 0.426 |
-| q_lat_p | 0.256 / 0.251 | 0.455 / 0.433 |
-| y[0] | 2.091 / 2.075 | 2.123 / 2.108 |
-| y[1] | 2.117 / 2.104 | 2.166 / 2.149 |
-| y[2] | 2.212 / 2.196 | 2.344 / 2.317 |
-| y[3] | 2.184 / 2.176 | 2.278 / 2.277 |
-| y[4] | 2.081 / 2.068 | 2.109 / 2.097 |
-| y[5] | 2.117 / 2.105 | 2.164 / 2.150 |
-| y[6] | 2.213 / 2.197 | 2.347 / 2.319 |
-| y[7] | 2.184 / 2.177 | 2.281 / 2.278 |
-| y[8] | 2.078 / 2.065 | 2.103 / 2.093 |
-| y[9] | 2.113 / 2.100 | 2.158 / 2.143 |
-| y[10] | 2.210 / 2.194 | 2.342 / 2.315 |
-| y[11] | 2.194 / 2.185 | 2.295 / 2.291 |
-| y[12] | 2.080 / 2.067 | 2.106 / 2.095 |
-| y[13] | 2.116 / 2.104 | 2.164 / 2.148 |
-| y[14] | 2.210 / 2.194 | 2.342 / 2.315 |
-| y[15] | 2.188 / 2.180 | 2.284 / 2.283 |
-
-Run time (s): platform 0.1, openroad 12.2, merge 2.3, magic_drc 1.6, klayout_drc 4.6, lvs 0.8, sta 0.1, sim 0.1, orfs 67.6, png 2.5, total 91.9
+| q_ff | 0.367 / 0.330 | 0.527 / 0.465 |
+| q_lat_n | 0.299 / 0.265 | 0.417 / 0.369 |
+| q_lat_p | 0.272 / 0.268 | 0.389 / 0.380 |
+| y[0] | 2.093 / 2.077 | 2.109 / 2.102 |
+| y[1] | 2.119 / 2.105 | 2.148 / 2.137 |
+| y[2] | 2.221 / 2.205 | 2.294 / 2.285 |
+| y[3] | 2.191 / 2.182 | 2.247 / 2.244 |
+| y[4] | 2.083 / 2.069 | 2.097 / 2.092 |
+| y[5] | 2.119 / 2.107 | 2.147 / 2.138 |
+| y[6] | 2.223 / 2.207 | 2.296 / 2.287 |
+| y[7] | 2.191 / 2.184 | 2.248 / 2.246 |
+| y[8] | 2.079 / 2.066 | 2.093 / 2.088 |
+| y[9] | 2.115 / 2.102 | 2.142 / 2.132 |
+| y[10] | 2.220 / 2.204 | 2.292 / 2.283 |
+| y[11] | 2.202 / 2.191 | 2.262 / 2.256 |
+| y[12] | 2.081 / 2.067 | 2.095 / 2.090 |
+| y[13] | 2.119 / 2.105 | 2.147 / 2.137 |
+| y[14] | 2.220 / 2.204 | 2.292 / 2.283 |
+| y[15] | 2.195 / 2.186 | 2.253 / 2.249 |

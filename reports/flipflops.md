@@ -12,14 +12,14 @@ Tables 3.1-3.5) are context only, not targets.
 | figure | es12t_tgff_x1 | sky130_fd_sc_hd__dfxtp_1 | ours / kit |
 |---|---|---|---|
 | area um^2 | 50.67 | 20.02 | 2.53 |
-| clock-pin capacitance fF (tt) | 3.02 | 2.08 | 1.45 |
-| worst D-to-Q ps (tt) | 401.89 | 425.85 | 0.94 |
-| energy per cycle at 10 % fJ (tt) | 124.82 | 82.35 | 1.52 |
-| leakage pW (tt) | 581.83 | 56.78 | 10.25 |
-| clock-pin capacitance fF (ss) | 3.04 | 2.02 | 1.51 |
-| worst D-to-Q ps (ss) | 752.55 | 889.24 | 0.85 |
-| energy per cycle at 10 % fJ (ss) | 101.68 | 65.73 | 1.55 |
-| leakage pW (ss) | 273.69 | 55.39 | 4.94 |
+| clock-pin capacitance fF (tt) | 3.02 | 2.01 | 1.51 |
+| worst D-to-Q ps (tt) | 432.43 | 453.55 | 0.95 |
+| energy per cycle at 10 % fJ (tt) | 125.20 | 81.25 | 1.54 |
+| leakage pW (tt) | 2148.17 | 15.28 | 140.60 |
+| clock-pin capacitance fF (ss) | 2.95 | 1.94 | 1.52 |
+| worst D-to-Q ps (ss) | 644.23 | 768.57 | 0.84 |
+| energy per cycle at 10 % fJ (ss) | 100.02 | 64.71 | 1.55 |
+| leakage pW (ss) | 11493.89 | 28.11 | 408.95 |
 
 ## Definitions
 
@@ -53,17 +53,19 @@ Tables 3.1-3.5) are context only, not targets.
   Worst D-to-Q is the larger transparent D-to-Q.
 - **Leakage**: the cell's supply current at a DC operating point (.op) with the clock stopped, each
   state (clock level, D, stored value) first set by a transient and carried into the .op by .nodeset
-  on every node; the mean over all states (8 for a flip-flop, 6 for a latch), times VDD. Both sides
+  on every node; the mean over all states (8 for a flip-flop, 6 for a latch), times VDD; ngspice gmin
+  1e-15 S (its default, 1e-12 S across every junction, adds tens of pW to a cell; the
+  table *Leakage against gmin* shows that 1e-15 S no longer moves the figure). Both sides
   alike; the kit's Liberty leakage is not comparable (its models differ from the SPICE models).
 - **Clock-pin capacitance**: the charge the clock driver delivers into the pin (a 0 V source between
   the wire capacitor and the pin) over a rising edge and drawn out over a falling edge, mean of the
   two, divided by VDD (data activity 0). Data-pin capacitance likewise at data activity 100 %.
 - **Area**: the cell outline, areaid.sc (81/4), ours from our layout, the kit's from its GDS.
-- **Models**: one reduced model file per corner holding the kit's corner entries for nfet_01v8,
-  pfet_01v8 and pfet_01v8_hvt (the nfet file also defines special_nfet_01v8) plus all.spice, used
-  for both sides (checked once against the full sky130.lib.spice: dfxtp_1's energy and timing decks
-  at tt gave the same figures to 6 digits); ngspice single-threaded, gear integration, max step 9.7ps (timing) /
-  19.7ps (energy).
+- **Models**: the kit's continuous models (`libs.tech/combined/sky130.lib.spice`, the README's *Device models*), one
+  reduced file per corner holding the section's parameters and FET models (nfet_01v8, pfet_01v8,
+  pfet_01v8_hvt) and its special_nfet_01v8 entries, used for both sides (tests/test_models.py checks
+  every device of it against the full section at every corner); ngspice single-threaded, gear
+  integration, max step 9.7ps (timing) / 19.7ps (energy).
 
 ## The bench's slopes
 
@@ -72,8 +74,8 @@ delivers at each cell's clock pin (data activity 0) and D pin (data activity 100
 
 | corner | FO3 reference | es12t_tgff_x1 clock / D | hd dfxtp_1 clock / D | es12t_latp_x1 clock / D | hd dlxtp_1 clock / D | es12t_latn_x1 clock / D | hd dlxtn_1 clock / D |
 |---|---|---|---|---|---|---|---|
-| tt | 78 / 50 | 64 / 49; 65 / 49 | 61 / 46; 60 / 46 | 64 / 49; 65 / 49 | 61 / 46; 61 / 46 | 64 / 49; 65 / 49 | 61 / 46; 61 / 46 |
-| ss | 121 / 81 | 99 / 75; 99 / 75 | 91 / 70; 91 / 70 | 99 / 75; 100 / 75 | 91 / 70; 92 / 70 | 99 / 75; 100 / 76 | 91 / 70; 92 / 71 |
+| tt | 84 / 53 | 68 / 51; 69 / 51 | 64 / 48; 64 / 48 | 69 / 51; 70 / 51 | 64 / 48; 65 / 48 | 69 / 51; 70 / 51 | 64 / 48; 65 / 48 |
+| ss | 102 / 75 | 87 / 71; 87 / 71 | 80 / 67; 80 / 67 | 87 / 71; 88 / 71 | 80 / 67; 80 / 67 | 87 / 71; 88 / 71 | 80 / 67; 80 / 67 |
 
 ## Flip-flops
 
@@ -81,15 +83,15 @@ delivers at each cell's clock pin (data activity 0) and D pin (data activity 100
 
 | cell | area um^2 | clock pin fF | D pin fF | D-to-C rise / fall ps | C-to-Q rise / fall ps | D-to-Q rise / fall ps | worst D-to-Q ps | leakage pW | energy at 10 % fJ | functional |
 |---|---|---|---|---|---|---|---|---|---|---|
-| es12t_tgff_x1 | 50.67 | 3.02 | 3.00 | 92 / 48 | 310 / 336 | 402 / 384 | 402 | 581.8 | 124.82 | yes |
-| hd dfxtp_1 | 20.02 | 2.08 | 2.00 | 73 / 115 | 337 / 311 | 410 / 426 | 426 | 56.8 | 82.35 | yes |
+| es12t_tgff_x1 | 50.67 | 3.02 | 3.01 | 100 / 52 | 332 / 360 | 432 / 412 | 432 | 2148.2 | 125.20 | yes |
+| hd dfxtp_1 | 20.02 | 2.01 | 1.96 | 77 / 123 | 358 / 331 | 435 / 454 | 454 | 15.3 | 81.25 | yes |
 
 ### ss, 100 C, 1.60 V
 
 | cell | area um^2 | clock pin fF | D pin fF | D-to-C rise / fall ps | C-to-Q rise / fall ps | D-to-Q rise / fall ps | worst D-to-Q ps | leakage pW | energy at 10 % fJ | functional |
 |---|---|---|---|---|---|---|---|---|---|---|
-| es12t_tgff_x1 | 50.67 | 3.04 | 3.03 | 184 / 89 | 569 / 620 | 753 / 709 | 753 | 273.7 | 101.68 | yes |
-| hd dfxtp_1 | 20.02 | 2.02 | 1.89 | 165 / 271 | 688 / 618 | 853 / 889 | 889 | 55.4 | 65.73 | yes |
+| es12t_tgff_x1 | 50.67 | 2.95 | 2.94 | 160 / 68 | 484 / 535 | 644 / 603 | 644 | 11493.9 | 100.02 | yes |
+| hd dfxtp_1 | 20.02 | 1.94 | 1.88 | 152 / 223 | 575 / 545 | 727 / 769 | 769 | 28.1 | 64.71 | yes |
 
 ## Latches
 
@@ -97,19 +99,19 @@ delivers at each cell's clock pin (data activity 0) and D pin (data activity 100
 
 | cell | area um^2 | enable pin fF | D pin fF | D-to-Q transparent rise / fall ps | clock-to-Q at opening rise / fall ps | setup to closing rise / fall ps | worst D-to-Q ps | leakage pW | energy at 10 % fJ | functional |
 |---|---|---|---|---|---|---|---|---|---|---|
-| es12t_latp_x1 | 37.54 | 3.02 | 3.01 | 170 / 186 | 228 / 230 | 38 / 109 | 186 | 454.7 | 95.11 | yes |
-| hd dlxtp_1 | 15.01 | 2.06 | 2.07 | 328 / 235 | 314 / 279 | 189 / 43 | 328 | 34.4 | 69.91 | yes |
-| es12t_latn_x1 | 37.54 | 3.02 | 3.02 | 170 / 187 | 215 / 249 | 96 / 71 | 187 | 454.7 | 94.38 | yes |
-| hd dlxtn_1 | 15.01 | 2.06 | 2.08 | 330 / 236 | 393 / 262 | 150 / 120 | 330 | 34.4 | 70.34 | yes |
+| es12t_latp_x1 | 37.54 | 3.03 | 3.02 | 183 / 198 | 245 / 247 | 44 / 117 | 198 | 1698.9 | 95.35 | yes |
+| hd dlxtp_1 | 15.01 | 1.98 | 1.99 | 355 / 248 | 338 / 296 | 205 / 49 | 355 | 9.1 | 69.08 | yes |
+| es12t_latn_x1 | 37.54 | 3.03 | 3.02 | 183 / 199 | 232 / 265 | 102 / 75 | 199 | 1698.9 | 94.64 | yes |
+| hd dlxtn_1 | 15.01 | 1.98 | 2.01 | 356 / 250 | 424 / 278 | 164 / 125 | 356 | 9.0 | 69.54 | yes |
 
 ### ss, 100 C, 1.60 V
 
 | cell | area um^2 | enable pin fF | D pin fF | D-to-Q transparent rise / fall ps | clock-to-Q at opening rise / fall ps | setup to closing rise / fall ps | worst D-to-Q ps | leakage pW | energy at 10 % fJ | functional |
 |---|---|---|---|---|---|---|---|---|---|---|
-| es12t_latp_x1 | 37.54 | 3.04 | 3.04 | 318 / 356 | 419 / 437 | 79 / 213 | 356 | 210.7 | 77.49 | yes |
-| hd dlxtp_1 | 15.01 | 1.99 | 2.01 | 679 / 469 | 655 / 559 | 414 / 99 | 679 | 37.9 | 56.12 | yes |
-| es12t_latn_x1 | 37.54 | 3.04 | 3.04 | 318 / 357 | 398 / 465 | 179 / 128 | 357 | 210.7 | 76.90 | yes |
-| hd dlxtn_1 | 15.01 | 1.99 | 2.02 | 682 / 471 | 802 / 525 | 336 / 245 | 682 | 37.8 | 56.43 | yes |
+| es12t_latp_x1 | 37.54 | 2.95 | 2.95 | 276 / 293 | 360 / 364 | 79 / 173 | 293 | 9049.5 | 76.49 | yes |
+| hd dlxtp_1 | 15.01 | 1.91 | 1.93 | 565 / 411 | 548 / 492 | 339 / 95 | 565 | 21.4 | 55.23 | yes |
+| es12t_latn_x1 | 37.54 | 2.95 | 2.95 | 276 / 294 | 340 / 385 | 158 / 100 | 294 | 9049.5 | 75.88 | yes |
+| hd dlxtn_1 | 15.01 | 1.92 | 1.94 | 567 / 413 | 673 / 462 | 288 / 221 | 567 | 21.2 | 55.56 | yes |
 
 ## Energy per cycle
 
@@ -119,33 +121,52 @@ fJ per clock cycle: total (clock buffer / data buffer / cell), against data acti
 
 | cell | 0 % | 1 % | 10 % | 20 % | 50 % | 100 % |
 |---|---|---|---|---|---|---|
-| es12t_tgff_x1 | 115.6 (43.5 / 0.0 / 72.1) | 116.5 (43.5 / 0.2 / 72.8) | 124.8 (43.5 / 2.2 / 79.1) | 134.1 (43.5 / 4.4 / 86.2) | 161.9 (43.5 / 10.9 / 107.5) | 208.1 (43.5 / 21.8 / 142.9) |
-| hd dfxtp_1 | 76.1 (40.5 / 0.0 / 35.6) | 76.7 (40.5 / 0.2 / 36.1) | 82.3 (40.5 / 2.0 / 39.9) | 88.6 (40.5 / 4.0 / 44.1) | 107.3 (40.5 / 10.0 / 56.7) | 138.3 (40.5 / 20.1 / 77.7) |
-| es12t_latp_x1 | 89.2 (43.5 / 0.0 / 45.6) | 89.4 (43.5 / 0.2 / 45.6) | 95.1 (43.5 / 2.2 / 49.4) | 101.5 (43.5 / 4.4 / 53.6) | 120.6 (43.5 / 10.9 / 66.3) | 152.6 (43.5 / 21.7 / 87.3) |
-| hd dlxtp_1 | 64.7 (40.4 / 0.0 / 24.3) | 65.2 (40.4 / 0.2 / 24.6) | 69.9 (40.4 / 2.0 / 27.5) | 75.1 (40.4 / 4.0 / 30.7) | 90.6 (40.4 / 10.1 / 40.1) | 116.4 (40.4 / 20.2 / 55.8) |
-| es12t_latn_x1 | 88.4 (43.5 / 0.0 / 44.9) | 88.6 (43.5 / 0.2 / 44.9) | 94.4 (43.5 / 2.2 / 48.7) | 100.8 (43.5 / 4.4 / 52.9) | 120.0 (43.5 / 10.9 / 65.6) | 152.1 (43.5 / 21.8 / 86.8) |
-| hd dlxtn_1 | 65.1 (40.4 / 0.0 / 24.7) | 65.6 (40.4 / 0.2 / 25.0) | 70.3 (40.4 / 2.0 / 27.9) | 75.6 (40.4 / 4.0 / 31.2) | 91.2 (40.4 / 10.1 / 40.7) | 117.1 (40.4 / 20.2 / 56.5) |
-| output pair, es12t_tgff_x1 | 0.0 | 0.4 | 4.0 | 8.0 | 19.9 | 39.8 |
+| es12t_tgff_x1 | 116.0 (43.6 / 0.0 / 72.4) | 116.8 (43.6 / 0.2 / 73.0) | 125.2 (43.6 / 2.2 / 79.4) | 134.5 (43.6 / 4.4 / 86.5) | 162.3 (43.6 / 10.9 / 107.9) | 208.8 (43.6 / 21.8 / 143.4) |
+| hd dfxtp_1 | 75.1 (40.3 / 0.0 / 34.8) | 75.7 (40.3 / 0.2 / 35.2) | 81.3 (40.3 / 2.0 / 38.9) | 87.4 (40.3 / 4.0 / 43.0) | 105.7 (40.3 / 10.0 / 55.3) | 136.1 (40.3 / 20.1 / 75.7) |
+| es12t_latp_x1 | 89.3 (43.6 / 0.0 / 45.7) | 89.6 (43.6 / 0.2 / 45.8) | 95.3 (43.6 / 2.2 / 49.6) | 101.8 (43.6 / 4.4 / 53.8) | 121.0 (43.6 / 10.9 / 66.5) | 153.0 (43.6 / 21.8 / 87.6) |
+| hd dlxtp_1 | 63.9 (40.2 / 0.0 / 23.7) | 64.5 (40.2 / 0.2 / 24.1) | 69.1 (40.2 / 2.0 / 26.9) | 74.2 (40.2 / 4.0 / 29.9) | 89.4 (40.2 / 10.1 / 39.1) | 114.7 (40.2 / 20.1 / 54.3) |
+| es12t_latn_x1 | 88.6 (43.6 / 0.0 / 45.0) | 88.8 (43.6 / 0.2 / 45.0) | 94.6 (43.6 / 2.2 / 48.9) | 101.1 (43.6 / 4.4 / 53.1) | 120.4 (43.6 / 10.9 / 65.9) | 152.7 (43.6 / 21.8 / 87.3) |
+| hd dlxtn_1 | 64.4 (40.2 / 0.0 / 24.2) | 64.9 (40.2 / 0.2 / 24.5) | 69.5 (40.2 / 2.0 / 27.3) | 74.7 (40.2 / 4.0 / 30.5) | 90.0 (40.2 / 10.1 / 39.7) | 115.5 (40.2 / 20.2 / 55.1) |
+| output pair, es12t_tgff_x1 | 0.0 | 0.4 | 4.1 | 8.1 | 20.3 | 40.7 |
 
 ### ss, 100 C, 1.60 V
 
 | cell | 0 % | 1 % | 10 % | 20 % | 50 % | 100 % |
 |---|---|---|---|---|---|---|
-| es12t_tgff_x1 | 94.1 (35.2 / 0.0 / 58.9) | 94.8 (35.2 / 0.2 / 59.5) | 101.7 (35.2 / 1.8 / 64.8) | 109.3 (35.2 / 3.5 / 70.6) | 132.2 (35.1 / 8.8 / 88.3) | 170.4 (35.1 / 17.6 / 117.7) |
-| hd dfxtp_1 | 60.7 (32.5 / 0.0 / 28.2) | 61.2 (32.5 / 0.2 / 28.5) | 65.7 (32.5 / 1.6 / 31.6) | 70.7 (32.5 / 3.2 / 35.0) | 85.7 (32.5 / 8.1 / 45.1) | 110.5 (32.5 / 16.1 / 61.8) |
-| es12t_latp_x1 | 72.7 (35.2 / 0.0 / 37.5) | 72.8 (35.2 / 0.2 / 37.4) | 77.5 (35.2 / 1.8 / 40.6) | 82.7 (35.2 / 3.5 / 44.1) | 98.5 (35.1 / 8.8 / 54.5) | 124.7 (35.1 / 17.6 / 72.0) |
-| hd dlxtp_1 | 51.8 (32.5 / 0.0 / 19.4) | 52.3 (32.5 / 0.2 / 19.7) | 56.1 (32.5 / 1.6 / 22.0) | 60.3 (32.4 / 3.3 / 24.6) | 72.8 (32.4 / 8.1 / 32.2) | 93.6 (32.4 / 16.3 / 44.9) |
-| es12t_latn_x1 | 72.1 (35.2 / 0.0 / 37.0) | 72.2 (35.2 / 0.2 / 36.8) | 76.9 (35.2 / 1.8 / 40.0) | 82.2 (35.2 / 3.5 / 43.5) | 97.9 (35.2 / 8.8 / 54.0) | 124.2 (35.2 / 17.6 / 71.5) |
-| hd dlxtn_1 | 52.1 (32.5 / 0.0 / 19.7) | 52.6 (32.5 / 0.2 / 20.0) | 56.4 (32.5 / 1.6 / 22.3) | 60.7 (32.5 / 3.3 / 25.0) | 73.2 (32.5 / 8.1 / 32.7) | 94.1 (32.5 / 16.2 / 45.4) |
-| output pair, es12t_tgff_x1 | 0.0 | 0.3 | 3.3 | 6.6 | 16.5 | 33.0 |
+| es12t_tgff_x1 | 92.5 (35.0 / 0.0 / 57.6) | 93.3 (35.0 / 0.2 / 58.1) | 100.0 (35.0 / 1.8 / 63.3) | 107.5 (35.0 / 3.5 / 69.1) | 130.0 (35.0 / 8.7 / 86.3) | 167.6 (35.0 / 17.5 / 115.1) |
+| hd dfxtp_1 | 59.8 (32.4 / 0.0 / 27.4) | 60.3 (32.4 / 0.2 / 27.7) | 64.7 (32.4 / 1.6 / 30.7) | 69.6 (32.4 / 3.2 / 33.9) | 84.2 (32.4 / 8.1 / 43.7) | 108.4 (32.4 / 16.1 / 59.8) |
+| es12t_latp_x1 | 71.7 (35.0 / 0.0 / 36.7) | 71.8 (35.0 / 0.2 / 36.7) | 76.5 (35.0 / 1.8 / 39.8) | 81.7 (35.0 / 3.5 / 43.2) | 97.2 (35.0 / 8.7 / 53.5) | 123.0 (35.0 / 17.5 / 70.6) |
+| hd dlxtp_1 | 51.1 (32.3 / 0.0 / 18.7) | 51.6 (32.3 / 0.2 / 19.1) | 55.2 (32.3 / 1.6 / 21.3) | 59.3 (32.3 / 3.2 / 23.7) | 71.4 (32.3 / 8.1 / 31.0) | 91.6 (32.3 / 16.2 / 43.1) |
+| es12t_latn_x1 | 71.1 (35.0 / 0.0 / 36.1) | 71.2 (35.0 / 0.2 / 36.1) | 75.9 (35.0 / 1.8 / 39.2) | 81.1 (35.0 / 3.5 / 42.6) | 96.6 (35.0 / 8.7 / 52.9) | 122.5 (35.0 / 17.5 / 70.1) |
+| hd dlxtn_1 | 51.4 (32.3 / 0.0 / 19.0) | 51.9 (32.3 / 0.2 / 19.4) | 55.6 (32.3 / 1.6 / 21.6) | 59.6 (32.3 / 3.2 / 24.1) | 71.9 (32.3 / 8.1 / 31.5) | 92.2 (32.3 / 16.2 / 43.7) |
+| output pair, es12t_tgff_x1 | 0.0 | 0.3 | 3.3 | 6.5 | 16.2 | 32.5 |
+
+## Leakage against gmin
+
+Mean leakage in pW at three values of ngspice's gmin: its default, the bench's (1e-15 S) and 100x below. The default adds a conductance across every junction; at 1e-15 S the figure no longer moves (last column: the bench's figure against the one 100x below).
+
+| corner | cell | gmin 1e-12 S | gmin 1e-15 S | gmin 1e-17 S | change 100x below |
+|---|---|---|---|---|---|
+| tt | es12t_tgff_x1 | 2187.3 | 2148.2 | 2148.1 | +0.00 % |
+| tt | hd dfxtp_1 | 58.9 | 15.3 | 15.2 | +0.29 % |
+| tt | es12t_latp_x1 | 1724.8 | 1698.9 | 1698.8 | +0.00 % |
+| tt | hd dlxtp_1 | 36.5 | 9.1 | 9.0 | +0.28 % |
+| tt | es12t_latn_x1 | 1724.8 | 1698.9 | 1698.8 | +0.00 % |
+| tt | hd dlxtn_1 | 36.5 | 9.0 | 9.0 | +0.28 % |
+| ss | es12t_tgff_x1 | 11524.8 | 11493.9 | 11493.9 | +0.00 % |
+| ss | hd dfxtp_1 | 62.6 | 28.1 | 28.1 | +0.12 % |
+| ss | es12t_latp_x1 | 9070.0 | 9049.5 | 9049.5 | +0.00 % |
+| ss | hd dlxtp_1 | 43.0 | 21.4 | 21.3 | +0.11 % |
+| ss | es12t_latn_x1 | 9070.0 | 9049.5 | 9049.5 | +0.00 % |
+| ss | hd dlxtn_1 | 42.8 | 21.2 | 21.1 | +0.12 % |
 
 ## Notes
 
-- tt: leakage ours / kit 10.2 to 13.2; the kit cells use high-Vt pfets (pfet_01v8_hvt) and special_nfet_01v8 pass devices, ours standard-Vt nfet_01v8 / pfet_01v8 only (README, design goal).
+- tt: leakage ours / kit 140.6 to 188.5; the kit cells use high-Vt pfets (pfet_01v8_hvt) and special_nfet_01v8 pass devices, ours standard-Vt nfet_01v8 / pfet_01v8 only (README, design goal).
 - tt: of the clock- and data-buffer shares, the 7 fF wire capacitor alone is C VDD^2 = 22.7 fJ per rising edge (the clock: every cycle), the same for every cell; energy per cycle rises with data activity for every cell.
-- ss: leakage ours / kit 4.9 to 5.6; the kit cells use high-Vt pfets (pfet_01v8_hvt) and special_nfet_01v8 pass devices, ours standard-Vt nfet_01v8 / pfet_01v8 only (README, design goal).
+- ss: leakage ours / kit 408.9 to 427.8; the kit cells use high-Vt pfets (pfet_01v8_hvt) and special_nfet_01v8 pass devices, ours standard-Vt nfet_01v8 / pfet_01v8 only (README, design goal).
 - ss: of the clock- and data-buffer shares, the 7 fF wire capacitor alone is C VDD^2 = 17.9 fJ per rising edge (the clock: every cycle), the same for every cell; energy per cycle rises with data activity for every cell.
-- tt: clock-pin capacitance of the kit cells as measured here against the kit Liberty's value (a check of the method): hd dfxtp_1 2.08 fF (Liberty 1.79), hd dlxtp_1 2.06 fF (Liberty 1.75), hd dlxtn_1 2.06 fF (Liberty 1.75).
-- ss: clock-pin capacitance of the kit cells as measured here against the kit Liberty's value (a check of the method): hd dfxtp_1 2.02 fF (Liberty 1.66), hd dlxtp_1 1.99 fF (Liberty 1.64), hd dlxtn_1 1.99 fF (Liberty 1.63).
+- tt: clock-pin capacitance of the kit cells as measured here against the kit Liberty's value (a check of the method): hd dfxtp_1 2.01 fF (Liberty 1.79), hd dlxtp_1 1.98 fF (Liberty 1.75), hd dlxtn_1 1.98 fF (Liberty 1.75).
+- ss: clock-pin capacitance of the kit cells as measured here against the kit Liberty's value (a check of the method): hd dfxtp_1 1.94 fF (Liberty 1.66), hd dlxtp_1 1.91 fF (Liberty 1.64), hd dlxtn_1 1.92 fF (Liberty 1.63).
 - Our cells are 12-track (4.08 um rows) with devices above minimum width (README); the kit's are 9-track (2.72 um).
 - A deterministic bench: `make ffbench` regenerates this file and `flipflops_energy.png` byte for byte.
