@@ -31,7 +31,7 @@
   at tt/ss/ff against the full section (`tests/test_models.py`).
 - **Leakage** is a DC operating point at ngspice gmin 1e-15 S (was 1e-12 S, which added about 2 pA per
   junction; ties, decaps and logic cells had their leakage read from the end of a transient). 100x
-  smaller gmin moves no figure by more than 0.3 % (Liberty: `test_leakage_does_not_depend_on_gmin`;
+  smaller gmin moves no figure by more than 0.5 % (Liberty: `test_leakage_does_not_depend_on_gmin`;
   bench: table *Leakage against gmin*). Leakage now rises with temperature for every cell in every state
   (`test_leakage_rises_with_temperature`); ties and decaps, which have no off device, read zero (< 10 fW).
 - **What moved, Liberty** (`make lib`, same extracted netlists; 5th / median / 95th percentile over every

@@ -168,9 +168,10 @@ power, leakage per input state, pg_pins as the kit's; for latches and flip-flops
 by 10 % clock-to-Q push-out and min pulse width. Every definition is written in each file's header.
 Models: the combined (continuous) models, one reduced file per corner (see *Device models*), loaded once
 per deck; leakage at a DC operating point per input state with gmin 1e-15 S; decks run in parallel on the
-usable cores. `benchmarks/characterise.py` measures it: 294 ngspice runs for 13 cells x 3 corners in
-128 s on 8 cores (2.3 runs/s) and 445 s on 2 cores (`taskset -c 0,1`, 0.66 runs/s), against targets of
-10 and 30 minutes. Each cell's arc is re-simulated off the table grid and must agree with the table's
+usable cores. `benchmarks/characterise.py` measures it: on the continuous models, 309 ngspice runs for 13 cells x
+3 corners in 249 s on 8 cores (1.24 runs/s; the machine shared with other work, load about 5); before
+them (micro-binned models, 294 runs) 128 s on 8 cores and 445 s on 2 cores (`taskset -c 0,1`), against
+targets of 10 and 30 minutes. Each cell's arc is re-simulated off the table grid and must agree with the table's
 interpolation within 10 %.
 
 ## Block flow: the edgeslice12t platform and es_block (`make block`)
