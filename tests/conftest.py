@@ -37,7 +37,7 @@ DAMAGES = {   # damage -> the test that must catch it
     "D and clock swapped on a latch (LVS + simulation)": "test_seqcells.py::test_d_and_clock_swapped_on_a_latch_is_caught",
     "flip-flop master-slave node cut (LVS + simulation)": "test_seqcells.py::test_master_to_slave_cut_is_caught",
     "wrong Verilog model (Icarus testbench)": "test_hdl_views.py::test_testbench_catches_a_wrong_model",
-    "poly contact without npc (our npc deck; kit decks blind)": "test_checks.py::test_poly_contact_without_npc_is_caught_only_by_our_deck",
+    "poly contact without npc (npc deck; kit decks blind)": "test_checks.py::test_poly_contact_without_npc_is_caught_only_by_our_deck",
     "npc enclosure short by 20 nm (npc deck)": "test_checks.py::test_npc_enclosure_short_by_20nm_is_caught",
     "npc width / spacing below npc.1 / npc.2 (npc deck)": "test_checks.py::test_npc_width_and_spacing_are_caught",
     "npc missing in the abutment array (npc deck)": "test_checks.py::test_npc_missing_in_the_array_is_caught",
@@ -45,7 +45,7 @@ DAMAGES = {   # damage -> the test that must catch it
     "tie gate strapped to a rail (gate-on-rail check)": "test_checks.py::test_gate_on_a_rail_is_caught",
     "hand-edited Liberty function (Liberty vs Spec)": "test_checks.py::test_a_hand_edited_liberty_function_is_caught",
     "wrong LEF pin DIRECTION / USE (LEF vs CDL + Verilog)": "test_checks.py::test_a_wrong_lef_pin_is_caught",
-    "Verilog port disagreeing with the CDL (LEF vs CDL + Verilog)": "test_checks.py::test_cdl_and_verilog_disagreeing_is_caught",
+    "Verilog port disagreeing with the CDL (pin check)": "test_checks.py::test_cdl_and_verilog_disagreeing_is_caught",
 }
 # library-wide checks -> the tests that make them (all parametrisations must pass)
 LIBRARY_CHECKS = {

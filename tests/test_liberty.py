@@ -348,14 +348,14 @@ def test_leakage_does_not_depend_on_gmin(char, corner, tmp_path):
     smaller: every cell, every state within 0.5 % (or 1 fW): gmin no longer moves the figure."""
     from concurrent.futures import ThreadPoolExecutor
     names = [n for n, s in cells.CELLS.items() if s.kind in ch.LIB_KINDS]
-    opt = f".option gmin={spice.LEAK_GMIN:g}"
+    opt = spice.leak_options()
     jobs = {}
     for n in names:
         deck = char["build"] / "char" / n / corner / f"{n}_{corner}_leak.sp"
         text = deck.read_text()
         assert text.count(opt) == 1, (deck, "leakage deck without the leakage gmin")
         low = tmp_path / deck.name
-        low.write_text(text.replace(opt, f".option gmin={spice.LEAK_GMIN / 100:g}"))
+        low.write_text(text.replace(opt, spice.leak_options(spice.LEAK_GMIN / 100)))
         jobs[n] = (deck, low)
 
     def run(d):

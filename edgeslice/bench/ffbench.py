@@ -57,7 +57,7 @@ KIT_SEQ = {"sky130_fd_sc_hd__dfxtp_1": {"type": "ff", "clock": "CLK", "edge": "r
 BUF_IN = "es12t_inv_x1"          # both stages of the clock and data drivers
 BUF_OUT = ("es12t_inv_x1", "es12t_inv_x2")
 KIT_DEVICES = ("nfet_01v8", "pfet_01v8", "pfet_01v8_hvt", "special_nfet_01v8")   # the kit cells' pass devices
-GMINS = (1e-12, spice.LEAK_GMIN, spice.LEAK_GMIN / 100)   # leakage shown at ngspice's default, ours, 100x below
+GMINS = (1e-12, 1e-15, spice.LEAK_GMIN, spice.LEAK_GMIN / 100)   # leakage at: ngspice's default, 1e-15, ours, 100x below
 
 C_WIRE = 7.0          # fF at each driven pin (see DEFINITIONS: stage 2 then drives about FO3)
 C_OUT = 10.0          # fF after the output pair (the thesis' 10 fF)
@@ -560,7 +560,7 @@ def leakage(d: Dut, corner, models, work: Path, runner: Runner, gmins=GMINS) -> 
     by_gmin = {}
     for gi, g in enumerate(gmins):
         deck2 = work / f"{d.name}_{corner}_leak_op{gi}.sp"
-        deck2.write_text("\n".join(op[:len(head)] + [f".option gmin={g:g}"] + op[len(head):]) + "\n")
+        deck2.write_text("\n".join(op[:len(head)] + [spice.leak_options(g)] + op[len(head):]) + "\n")
         vals = runner.run(deck2)
         per = []
         for i, (lv, dv, qv) in enumerate(states):
@@ -821,9 +821,9 @@ def report_text(res: dict, plot_name: str = "flipflops_energy.png") -> str:
         L.append("")
     gm = [f"{g:g}" for g in GMINS]
     L += [SECTIONS[6], "",
-          f"Mean leakage in pW at three values of ngspice's gmin: its default, the bench's ({spice.LEAK_GMIN:g} S) and "
-          f"100x below. The default adds a conductance across every junction; at {spice.LEAK_GMIN:g} S the figure no "
-          "longer moves (last column: the bench's figure against the one 100x below).", "",
+          f"Mean leakage in pW at values of ngspice's gmin: its default ({gm[0]} S), then down to the bench's "
+          f"({spice.LEAK_GMIN:g} S) and 100x below. gmin is a conductance across every junction; at "
+          f"{spice.LEAK_GMIN:g} S the figure no longer moves (last column: the bench's figure against the one 100x below).", "",
           "| corner | cell | " + " | ".join(f"gmin {g} S" for g in gm) + " | change 100x below |",
           "|---|---|" + "---|" * (len(gm) + 1)]
     for c in meta["corners"]:

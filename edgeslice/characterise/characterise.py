@@ -274,7 +274,7 @@ def leak_deck(spec, rcx: Path, models: Path, corner: str, out: Path, gmin: float
     the figure); echoes `LEAK <k> <supply current>`.  Returns (deck, [(when, k)])."""
     _, _, vdd = spice.CORNERS[corner]
     ports = _ports(rcx, spec)
-    L = _header(spec, rcx, models, corner, "leakage (DC)") + [f".option gmin={gmin:g}"]
+    L = _header(spec, rcx, models, corner, "leakage (DC)") + [spice.leak_options(gmin)]
     ins = list(spec.inputs)
     plan = []
     for si, bits in enumerate(itertools.product((0, 1), repeat=len(ins))):

@@ -983,7 +983,7 @@ def leak_deck(netlist: Path, cell: str, roles: Roles, corner: str, models: Path,
     _, temp, vdd = spice.CORNERS[corner]
     ports = spice.subckt_ports(netlist, cell)
     L = [f"* {cell} leakage per state at {corner} (DC)", f'.include "{models.resolve()}"',
-         f'.include "{netlist.resolve()}"', f".temp {temp}", options, f".option gmin={gmin:g}"]
+         f'.include "{netlist.resolve()}"', f".temp {temp}", options, spice.leak_options(gmin)]
     for si, (when, k, st, _) in enumerate(plan["leak"]):
         conn = {"VPWR": f"vd{k}", "VPB": f"vd{k}", "VGND": "0", "VNB": "0",
                 roles.clock: f"ck{k}", roles.d: f"dt{k}", roles.q: f"q{k}"}

@@ -14,9 +14,18 @@ DEVICES = ("nfet_01v8", "pfet_01v8")   # the only devices our cells use
 SPICEINIT = "* written by edgeslice: single-threaded ngspice\nset num_threads=1\n"
 # Leakage runs (Liberty, ffbench): ngspice's default gmin (1e-12 S across every junction) adds about
 # 2 pA per reverse-biased junction, tens of pW per cell; at LEAK_GMIN the figure no longer moves
-# (tests/test_liberty.py::test_leakage_does_not_depend_on_gmin: 100x smaller changes it < 0.1 %).
-LEAK_GMIN = 1e-15
-LEAK_OPTIONS = f".option gmin={LEAK_GMIN:g}"
+# (tests/test_liberty.py::test_leakage_does_not_depend_on_gmin: 100x smaller changes no state by 0.5 %;
+# at 1e-15 S the 0.3 pW off-nfet state of es12t_inv_x1 still moved by 1 %).
+LEAK_GMIN = 1e-17
+# At 1e-17 S the latches and the flip-flop at ff (-40 C) need more than ngspice's 100 Newton
+# iterations to reach their operating point from the .nodeset state; with fewer, ngspice falls back
+# to gmin / source stepping, which can lose the stored state (read_leak checks Q and stops).
+LEAK_ITL1 = 5000
+
+
+def leak_options(gmin: float = LEAK_GMIN) -> str:
+    """The .option line of every leakage operating point."""
+    return f".option gmin={gmin:g} itl1={LEAK_ITL1}"
 
 
 def models_name() -> str:

@@ -44,7 +44,7 @@ def _f(v: float) -> str:
 
 
 def site_text() -> str:
-    return (f"# SITE {SITE} of {LIBNAME}: written by `make views` (edgeslice/lef.py) from edgeslice/template.py.\n"
+    return (f"# SITE {SITE} of {LIBNAME}: written by `make views` (edgeslice/views/lef.py) from edgeslice/layout/template.py.\n"
             "# Read it after the sky130hd tech LEF and before the cell LEF.\n"
             "VERSION 5.7 ;\n"
             f"SITE {SITE}\n"
@@ -108,7 +108,7 @@ def _macro_block(text: str, name: str) -> str:
 def lef_text(gds: Path, workdir: Path, names=None) -> str:
     names = names or list(_cells.CELLS)
     texts = magic_lef(gds, workdir, names)
-    head = (f"# {LIBNAME}: cell abstracts, written by `make views` (edgeslice/lef.py) from the layout\n"
+    head = (f"# {LIBNAME}: cell abstracts, written by `make views` (edgeslice/views/lef.py) from the layout\n"
             "# with Magic `lef write`. Needs SITE es12t: read es12t_site.lef first.\n"
             "VERSION 5.7 ;\n"
             "BUSBITCHARS \"[]\" ;\n"

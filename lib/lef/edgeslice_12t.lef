@@ -1,4 +1,4 @@
-# edgeslice_12t: cell abstracts, written by `make views` (edgeslice/lef.py) from the layout
+# edgeslice_12t: cell abstracts, written by `make views` (edgeslice/views/lef.py) from the layout
 # with Magic `lef write`. Needs SITE es12t: read es12t_site.lef first.
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;

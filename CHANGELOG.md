@@ -29,7 +29,7 @@
   (`models.spice`, checked by the loader). One reduced file per corner (the section's parameters and
   continuous FET models, plus the kit cells' `special_nfet_01v8`), checked device by device, on and off,
   at tt/ss/ff against the full section (`tests/test_models.py`).
-- **Leakage** is a DC operating point at ngspice gmin 1e-15 S (was 1e-12 S, which added about 2 pA per
+- **Leakage** is a DC operating point at ngspice gmin 1e-17 S (was 1e-12 S, which added about 2 pA per
   junction; ties, decaps and logic cells had their leakage read from the end of a transient). 100x
   smaller gmin moves no figure by more than 0.5 % (Liberty: `test_leakage_does_not_depend_on_gmin`;
   bench: table *Leakage against gmin*). Leakage now rises with temperature for every cell in every state
@@ -59,7 +59,7 @@
   | leakage, ss | 273.69 / 55.39 pW (4.94) | 11493.89 / 28.11 pW (408.95) |
   | worst D-to-Q, ss | 752.55 / 889.24 ps (0.85) | 644.23 / 768.57 ps (0.84) |
 
-  The kit's 57 pW was mostly gmin (15 pW at 1e-15 S); ours was understated by the binned pfet model
+  The kit's 57 pW was mostly gmin (15 pW at 1e-17 S); ours was understated by the binned pfet model
   (an off pfet_01v8 of W 1.2 leaks 296 pA at tt on the continuous models). Our standard-Vt pfets leak
   about 140x (tt) to 410x (ss) the kit's pfet_01v8_hvt pull-ups: the targets row says so (measured
   140.60); the device flavour is unchanged.

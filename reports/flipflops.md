@@ -15,11 +15,11 @@ Tables 3.1-3.5) are context only, not targets.
 | clock-pin capacitance fF (tt) | 3.02 | 2.01 | 1.51 |
 | worst D-to-Q ps (tt) | 432.43 | 453.55 | 0.95 |
 | energy per cycle at 10 % fJ (tt) | 125.20 | 81.25 | 1.54 |
-| leakage pW (tt) | 2148.17 | 15.28 | 140.60 |
+| leakage pW (tt) | 2148.13 | 15.23 | 141.01 |
 | clock-pin capacitance fF (ss) | 2.95 | 1.94 | 1.52 |
 | worst D-to-Q ps (ss) | 644.23 | 768.57 | 0.84 |
 | energy per cycle at 10 % fJ (ss) | 100.02 | 64.71 | 1.55 |
-| leakage pW (ss) | 11493.89 | 28.11 | 408.95 |
+| leakage pW (ss) | 11493.86 | 28.07 | 409.44 |
 
 ## Definitions
 
@@ -54,8 +54,8 @@ Tables 3.1-3.5) are context only, not targets.
 - **Leakage**: the cell's supply current at a DC operating point (.op) with the clock stopped, each
   state (clock level, D, stored value) first set by a transient and carried into the .op by .nodeset
   on every node; the mean over all states (8 for a flip-flop, 6 for a latch), times VDD; ngspice gmin
-  1e-15 S (its default, 1e-12 S across every junction, adds tens of pW to a cell; the
-  table *Leakage against gmin* shows that 1e-15 S no longer moves the figure). Both sides
+  1e-17 S (its default, 1e-12 S across every junction, adds tens of pW to a cell; the
+  table *Leakage against gmin* shows that 1e-17 S no longer moves the figure). Both sides
   alike; the kit's Liberty leakage is not comparable (its models differ from the SPICE models).
 - **Clock-pin capacitance**: the charge the clock driver delivers into the pin (a 0 V source between
   the wire capacitor and the pin) over a rising edge and drawn out over a falling edge, mean of the
@@ -83,8 +83,8 @@ delivers at each cell's clock pin (data activity 0) and D pin (data activity 100
 
 | cell | area um^2 | clock pin fF | D pin fF | D-to-C rise / fall ps | C-to-Q rise / fall ps | D-to-Q rise / fall ps | worst D-to-Q ps | leakage pW | energy at 10 % fJ | functional |
 |---|---|---|---|---|---|---|---|---|---|---|
-| es12t_tgff_x1 | 50.67 | 3.02 | 3.01 | 100 / 52 | 332 / 360 | 432 / 412 | 432 | 2148.2 | 125.20 | yes |
-| hd dfxtp_1 | 20.02 | 2.01 | 1.96 | 77 / 123 | 358 / 331 | 435 / 454 | 454 | 15.3 | 81.25 | yes |
+| es12t_tgff_x1 | 50.67 | 3.02 | 3.01 | 100 / 52 | 332 / 360 | 432 / 412 | 432 | 2148.1 | 125.20 | yes |
+| hd dfxtp_1 | 20.02 | 2.01 | 1.96 | 77 / 123 | 358 / 331 | 435 / 454 | 454 | 15.2 | 81.25 | yes |
 
 ### ss, 100 C, 1.60 V
 
@@ -99,9 +99,9 @@ delivers at each cell's clock pin (data activity 0) and D pin (data activity 100
 
 | cell | area um^2 | enable pin fF | D pin fF | D-to-Q transparent rise / fall ps | clock-to-Q at opening rise / fall ps | setup to closing rise / fall ps | worst D-to-Q ps | leakage pW | energy at 10 % fJ | functional |
 |---|---|---|---|---|---|---|---|---|---|---|
-| es12t_latp_x1 | 37.54 | 3.03 | 3.02 | 183 / 198 | 245 / 247 | 44 / 117 | 198 | 1698.9 | 95.35 | yes |
-| hd dlxtp_1 | 15.01 | 1.98 | 1.99 | 355 / 248 | 338 / 296 | 205 / 49 | 355 | 9.1 | 69.08 | yes |
-| es12t_latn_x1 | 37.54 | 3.03 | 3.02 | 183 / 199 | 232 / 265 | 102 / 75 | 199 | 1698.9 | 94.64 | yes |
+| es12t_latp_x1 | 37.54 | 3.03 | 3.02 | 183 / 198 | 245 / 247 | 44 / 117 | 198 | 1698.8 | 95.35 | yes |
+| hd dlxtp_1 | 15.01 | 1.98 | 1.99 | 355 / 248 | 338 / 296 | 205 / 49 | 355 | 9.0 | 69.08 | yes |
+| es12t_latn_x1 | 37.54 | 3.03 | 3.02 | 183 / 199 | 232 / 265 | 102 / 75 | 199 | 1698.8 | 94.64 | yes |
 | hd dlxtn_1 | 15.01 | 1.98 | 2.01 | 356 / 250 | 424 / 278 | 164 / 125 | 356 | 9.0 | 69.54 | yes |
 
 ### ss, 100 C, 1.60 V
@@ -109,9 +109,9 @@ delivers at each cell's clock pin (data activity 0) and D pin (data activity 100
 | cell | area um^2 | enable pin fF | D pin fF | D-to-Q transparent rise / fall ps | clock-to-Q at opening rise / fall ps | setup to closing rise / fall ps | worst D-to-Q ps | leakage pW | energy at 10 % fJ | functional |
 |---|---|---|---|---|---|---|---|---|---|---|
 | es12t_latp_x1 | 37.54 | 2.95 | 2.95 | 276 / 293 | 360 / 364 | 79 / 173 | 293 | 9049.5 | 76.49 | yes |
-| hd dlxtp_1 | 15.01 | 1.91 | 1.93 | 565 / 411 | 548 / 492 | 339 / 95 | 565 | 21.4 | 55.23 | yes |
+| hd dlxtp_1 | 15.01 | 1.91 | 1.93 | 565 / 411 | 548 / 492 | 339 / 95 | 565 | 21.3 | 55.23 | yes |
 | es12t_latn_x1 | 37.54 | 2.95 | 2.95 | 276 / 294 | 340 / 385 | 158 / 100 | 294 | 9049.5 | 75.88 | yes |
-| hd dlxtn_1 | 15.01 | 1.92 | 1.94 | 567 / 413 | 673 / 462 | 288 / 221 | 567 | 21.2 | 55.56 | yes |
+| hd dlxtn_1 | 15.01 | 1.92 | 1.94 | 567 / 413 | 673 / 462 | 288 / 221 | 567 | 21.1 | 55.56 | yes |
 
 ## Energy per cycle
 
@@ -143,28 +143,28 @@ fJ per clock cycle: total (clock buffer / data buffer / cell), against data acti
 
 ## Leakage against gmin
 
-Mean leakage in pW at three values of ngspice's gmin: its default, the bench's (1e-15 S) and 100x below. The default adds a conductance across every junction; at 1e-15 S the figure no longer moves (last column: the bench's figure against the one 100x below).
+Mean leakage in pW at values of ngspice's gmin: its default (1e-12 S), then down to the bench's (1e-17 S) and 100x below. gmin is a conductance across every junction; at 1e-17 S the figure no longer moves (last column: the bench's figure against the one 100x below).
 
-| corner | cell | gmin 1e-12 S | gmin 1e-15 S | gmin 1e-17 S | change 100x below |
-|---|---|---|---|---|---|
-| tt | es12t_tgff_x1 | 2187.3 | 2148.2 | 2148.1 | +0.00 % |
-| tt | hd dfxtp_1 | 58.9 | 15.3 | 15.2 | +0.29 % |
-| tt | es12t_latp_x1 | 1724.8 | 1698.9 | 1698.8 | +0.00 % |
-| tt | hd dlxtp_1 | 36.5 | 9.1 | 9.0 | +0.28 % |
-| tt | es12t_latn_x1 | 1724.8 | 1698.9 | 1698.8 | +0.00 % |
-| tt | hd dlxtn_1 | 36.5 | 9.0 | 9.0 | +0.28 % |
-| ss | es12t_tgff_x1 | 11524.8 | 11493.9 | 11493.9 | +0.00 % |
-| ss | hd dfxtp_1 | 62.6 | 28.1 | 28.1 | +0.12 % |
-| ss | es12t_latp_x1 | 9070.0 | 9049.5 | 9049.5 | +0.00 % |
-| ss | hd dlxtp_1 | 43.0 | 21.4 | 21.3 | +0.11 % |
-| ss | es12t_latn_x1 | 9070.0 | 9049.5 | 9049.5 | +0.00 % |
-| ss | hd dlxtn_1 | 42.8 | 21.2 | 21.1 | +0.12 % |
+| corner | cell | gmin 1e-12 S | gmin 1e-15 S | gmin 1e-17 S | gmin 1e-19 S | change 100x below |
+|---|---|---|---|---|---|---|
+| tt | es12t_tgff_x1 | 2187.3 | 2148.2 | 2148.1 | 2148.1 | +0.00 % |
+| tt | hd dfxtp_1 | 58.9 | 15.3 | 15.2 | 15.2 | +0.00 % |
+| tt | es12t_latp_x1 | 1724.8 | 1698.9 | 1698.8 | 1698.8 | +0.00 % |
+| tt | hd dlxtp_1 | 36.5 | 9.1 | 9.0 | 9.0 | +0.02 % |
+| tt | es12t_latn_x1 | 1724.8 | 1698.9 | 1698.8 | 1698.8 | +0.00 % |
+| tt | hd dlxtn_1 | 36.5 | 9.0 | 9.0 | 9.0 | +0.00 % |
+| ss | es12t_tgff_x1 | 11524.8 | 11493.9 | 11493.9 | 11493.9 | +0.00 % |
+| ss | hd dfxtp_1 | 62.6 | 28.1 | 28.1 | 28.1 | -0.00 % |
+| ss | es12t_latp_x1 | 9070.0 | 9049.5 | 9049.5 | 9049.5 | +0.00 % |
+| ss | hd dlxtp_1 | 43.0 | 21.4 | 21.3 | 21.3 | +0.00 % |
+| ss | es12t_latn_x1 | 9070.0 | 9049.5 | 9049.5 | 9049.5 | +0.00 % |
+| ss | hd dlxtn_1 | 42.8 | 21.2 | 21.1 | 21.1 | +0.00 % |
 
 ## Notes
 
-- tt: leakage ours / kit 140.6 to 188.5; the kit cells use high-Vt pfets (pfet_01v8_hvt) and special_nfet_01v8 pass devices, ours standard-Vt nfet_01v8 / pfet_01v8 only (README, design goal).
+- tt: leakage ours / kit 141.0 to 189.0; the kit cells use high-Vt pfets (pfet_01v8_hvt) and special_nfet_01v8 pass devices, ours standard-Vt nfet_01v8 / pfet_01v8 only (README, design goal).
 - tt: of the clock- and data-buffer shares, the 7 fF wire capacitor alone is C VDD^2 = 22.7 fJ per rising edge (the clock: every cycle), the same for every cell; energy per cycle rises with data activity for every cell.
-- ss: leakage ours / kit 408.9 to 427.8; the kit cells use high-Vt pfets (pfet_01v8_hvt) and special_nfet_01v8 pass devices, ours standard-Vt nfet_01v8 / pfet_01v8 only (README, design goal).
+- ss: leakage ours / kit 409.4 to 428.3; the kit cells use high-Vt pfets (pfet_01v8_hvt) and special_nfet_01v8 pass devices, ours standard-Vt nfet_01v8 / pfet_01v8 only (README, design goal).
 - ss: of the clock- and data-buffer shares, the 7 fF wire capacitor alone is C VDD^2 = 17.9 fJ per rising edge (the clock: every cycle), the same for every cell; energy per cycle rises with data activity for every cell.
 - tt: clock-pin capacitance of the kit cells as measured here against the kit Liberty's value (a check of the method): hd dfxtp_1 2.01 fF (Liberty 1.79), hd dlxtp_1 1.98 fF (Liberty 1.75), hd dlxtn_1 1.98 fF (Liberty 1.75).
 - ss: clock-pin capacitance of the kit cells as measured here against the kit Liberty's value (a check of the method): hd dfxtp_1 1.94 fF (Liberty 1.66), hd dlxtp_1 1.91 fF (Liberty 1.64), hd dlxtn_1 1.92 fF (Liberty 1.63).
