@@ -53,16 +53,16 @@
   | figure | before: ours / kit (ratio) | after: ours / kit (ratio) |
   |---|---|---|
   | energy per cycle at 10 %, tt | 124.82 / 82.35 fJ (1.52) | 125.20 / 81.25 fJ (1.54) |
-  | leakage, tt | 581.83 / 56.78 pW (10.25) | 2148.17 / 15.28 pW (140.60) |
+  | leakage, tt | 581.83 / 56.78 pW (10.25) | 2148.13 / 15.23 pW (141.01) |
   | worst D-to-Q, tt | 401.89 / 425.85 ps (0.94) | 432.43 / 453.55 ps (0.95) |
   | energy per cycle at 10 %, ss | 101.68 / 65.73 fJ (1.55) | 100.02 / 64.71 fJ (1.55) |
-  | leakage, ss | 273.69 / 55.39 pW (4.94) | 11493.89 / 28.11 pW (408.95) |
+  | leakage, ss | 273.69 / 55.39 pW (4.94) | 11493.86 / 28.07 pW (409.44) |
   | worst D-to-Q, ss | 752.55 / 889.24 ps (0.85) | 644.23 / 768.57 ps (0.84) |
 
   The kit's 57 pW was mostly gmin (15 pW at 1e-17 S); ours was understated by the binned pfet model
   (an off pfet_01v8 of W 1.2 leaks 296 pA at tt on the continuous models). Our standard-Vt pfets leak
   about 140x (tt) to 410x (ss) the kit's pfet_01v8_hvt pull-ups: the targets row says so (measured
-  140.60); the device flavour is unchanged.
+  141.01); the device flavour is unchanged.
 - **Checks the kit's decks do not make**, each on every cell with a damage test that it catches, in the
   loop, its table, the final verdict and the scoreboard: our KLayout npc deck (`verify/npc.drc`:
   licon.npc_enc, npc.1, npc.2) on every cell in context, the abutment array and the routed block (the

@@ -34,7 +34,7 @@ Characterised from the extracted R+C netlist (`lib/lib/`, definitions in each fi
 | tt_025C_1v80 | hd dlxtn_1 | 460 / 305 | 154 / 132 | -144 / -118 | - / 267 | 1.75 | 1.80 | - | - | - |
 | ss_100C_1v60 | es12t_latn_x1 | 405 / 454 | 178 / 116 | -121 / -85 | - / 252 | 2.64 | 2.80 | 35.8 | 38.7 | 9049 |
 | ss_100C_1v60 | hd dlxtn_1 | 887 / 568 | 356 / 249 | -327 / -219 | - / 430 | 1.63 | 1.67 | - | - | - |
-| ff_n40C_1v95 | es12t_latn_x1 | 231 / 250 | 90 / 86 | -62 / -65 | - / 161 | 2.83 | 2.93 | 51.1 | 55.2 | 426 |
+| ff_n40C_1v95 | es12t_latn_x1 | 231 / 250 | 90 / 86 | -62 / -65 | - / 161 | 2.83 | 2.93 | 51.1 | 55.2 | 425 |
 | ff_n40C_1v95 | hd dlxtn_1 | 304 / 206 | 91 / 94 | -86 / -85 | - / 269 | 1.82 | 1.87 | - | - | - |
 
 The kit's hd dlxtn_1 from its own Liberty: timing and pin capacitance only (its internal power and leakage come from a different characterisation and are not comparable; the flip-flop bench compares them on one bench and the same models). '-' in a min pulse column: no constraint of that level in the Liberty.

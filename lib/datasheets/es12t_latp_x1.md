@@ -32,9 +32,9 @@ Characterised from the extracted R+C netlist (`lib/lib/`, definitions in each fi
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | es12t_latp_x1 | 292 / 295 | 33 / 146 | -12 / -100 | 135 / - | 2.73 | 2.89 | 45.0 | 48.5 | 1699 |
 | tt_025C_1v80 | hd dlxtp_1 | 370 / 315 | 194 / 35 | -181 / -24 | 298 / - | 1.75 | 1.77 | - | - | - |
-| ss_100C_1v60 | es12t_latp_x1 | 412 / 422 | 75 / 201 | -39 / -146 | 189 / - | 2.64 | 2.80 | 36.4 | 39.3 | 9050 |
+| ss_100C_1v60 | es12t_latp_x1 | 412 / 422 | 75 / 201 | -39 / -146 | 189 / - | 2.64 | 2.80 | 36.4 | 39.3 | 9049 |
 | ss_100C_1v60 | hd dlxtp_1 | 728 / 599 | 437 / 79 | -404 / -55 | 535 / - | 1.64 | 1.66 | - | - | - |
-| ff_n40C_1v95 | es12t_latp_x1 | 225 / 219 | 10 / 113 | 5 / -67 | 96 / - | 2.82 | 2.93 | 51.9 | 56.1 | 426 |
+| ff_n40C_1v95 | es12t_latp_x1 | 225 / 219 | 10 / 113 | 5 / -67 | 96 / - | 2.82 | 2.93 | 51.9 | 56.1 | 425 |
 | ff_n40C_1v95 | hd dlxtp_1 | 235 / 203 | 106 / 21 | -100 / -14 | 201 / - | 1.82 | 1.86 | - | - | - |
 
 The kit's hd dlxtp_1 from its own Liberty: timing and pin capacitance only (its internal power and leakage come from a different characterisation and are not comparable; the flip-flop bench compares them on one bench and the same models). '-' in a min pulse column: no constraint of that level in the Liberty.
